@@ -1,0 +1,50 @@
+MAARC comparator auto-zero loop gain
+
+* supplies and bias
+vdda VDDA 0 {vdd}
+vddd VDDD 0 {vddd}
+ibias 0 IBIAS dc 10u
+ribias IBIAS 0 100meg
+vota IOTA 0 1.5
+xbias VDDA 0 IBIAS VTOP VCM VBP IOTA bias_gen
+
+* inputs at their auto-zero levels through their source resistances
+vpix PIXS 0 1.6
+rpix PIXS INP 10k
+vramp RAMPS 0 1.8
+rramp RAMPS INM 1k
+
+* both auto-zero switches closed
+vazi AZ_IN 0 {vdd}
+vazo AZ_OUT 0 {vdd}
+
+* The stage 2 gate-drain loop is broken between D2 and the switch (D2S). The input reset holds
+* the gates at VCM, a fixed reference, and no signal returns to them, so it is not a loop.
+xdut VDDA 0 VDDD 0 INP INM VCM VBP AZ_IN AZ_OUT OUT D2 D2S comparator_core
+vinj D2S D2 dc 0 ac 1
+iinj 0 D2 dc 0 ac 0
+xload TRIP_N OUT VDDD 0 sg13g2_inv_1
+
+* unpowered instance, only so that the comparator cell file is supplied
+xcell 0 0 0 0 0 0 0 0 0 0 0 comparator
+
+.control
+save v(D2) v(D2S) i(vinj)
+
+* voltage injection
+ac dec 40 1k 10g
+let tv = -v(D2)/v(D2S)
+
+* current injection
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 1k 10g
+let iy = -i(vinj)
+let ti = -(iy - 1)/iy
+
+* combined loop gain (Middlebrook)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+wrdata loop_out.txt t
+meas ac t_dc find vm(t) at=1k
+.endc
+.end

@@ -1,0 +1,71 @@
+MAARC integrator loop gain at the conversion and auto-zero loads
+
+.param az=0
+.param vramp_dc=-0.5
+
+* supplies and bias
+vdda VDDA 0 {vdd}
+vddd VDDD 0 {vddd}
+iibias 0 IBIAS dc 10u
+ribias IBIAS 0 100meg
+iiref 0 IREF dc 0.98u
+riref IREF 0 1g
+xbias VDDA 0 IBIAS VTOP VCM VBP IB_OTA bias_gen
+
+* DAC at code 7, bits through their driver resistance
+vbh BH 0 {vdd}
+vbl BL 0 0
+rb0 BH B0 1k
+rb0b BL B0B 1k
+rb1 BH B1 1k
+rb1b BL B1B 1k
+rb2 BH B2 1k
+rb2b BL B2B 1k
+rb3 BL B3 1k
+rb3b BH B3B 1k
+xdac VDDA 0 IREF VTOP B0 B0B B1 B1B B2 B2B B3 B3B VG ramp_dac
+
+* integrator as in the ramp generator, loop broken at the OTA's inverting input
+xota VDDA 0 VTOP INM RAMP IB_OTA ramp_ota
+xcint RAMP VG cap_cmim w=81.6u l=81.6u
+rrst RST 0 1k
+rrstb RSTB VDDA 1k
+xnrst RAMP RST VG 0 sg13_hv_nmos w=1u l=0.45u
+xprst RAMP RSTB VG VDDA sg13_hv_pmos w=1u l=0.45u
+xwramp RAMP 0 cparasitic c=0.5p
+xwvg VG 0 cparasitic c=20f
+
+* The break closes at DC only, with the ramp held mid-swing, 0.5 V below VTOP.
+lbreak VG INM 1e15
+vdcfb RAMP RFB {vramp_dc}
+ldcfb RFB VG 1e15
+vinj INJ 0 dc 0 ac 1
+cinj INJ INM 1
+
+* conversion load (az 0) or full load (az 1): five columns and the other 59
+vazs AZS 0 {az*vdd}
+razi AZS AZ_IN 1k
+razo AZS AZ_OUT 1k
+vpix PIXS 0 2.0
+rpix PIXS PIX 10k
+xwpix PIX 0 cparasitic c=1p
+xc0 VDDA 0 VDDD 0 PIX RAMP VCM VBP AZ_IN AZ_OUT OUT0 comparator
+xc1 VDDA 0 VDDD 0 PIX RAMP VCM VBP AZ_IN AZ_OUT OUT1 comparator
+xc2 VDDA 0 VDDD 0 PIX RAMP VCM VBP AZ_IN AZ_OUT OUT2 comparator
+xc3 VDDA 0 VDDD 0 PIX RAMP VCM VBP AZ_IN AZ_OUT OUT3 comparator
+xc4 VDDA 0 VDDD 0 PIX RAMP VCM VBP AZ_IN AZ_OUT OUT4 comparator
+xrest VDDA 0 RAMP VCM VBP AZ_IN AZ_OUT column_load
+
+.control
+set wr_singlescale
+op
+print v(RAMP) v(VG) v(VTOP)
+ac dec 20 0.1 1g
+let t = -v(VG)/v(INM)
+let tre = real(t)
+let tim = imag(t)
+wrdata loop.txt tre tim
+meas ac t_low_db find vdb(t) at=1
+meas ac f_unity when vdb(t)=0
+.endc
+.end
