@@ -25,8 +25,12 @@ rb3 BL B3 1k
 rb3b BH B3B 1k
 xdac VDDA 0 IREF VTOP B0 B0B B1 B1B B2 B2B B3 B3B VG ramp_dac
 
-* integrator as in the ramp generator, loop broken at the OTA's inverting input
-xota VDDA 0 VTOP INM RAMP IB_OTA ramp_ota
+* integrator as in the ramp generator, loop broken at the OTA output
+* The ramp also returns to the OTA through the column capacitors, VCM and the VTOP divider
+* when the inputs are reset, so the break is on the output, which both loops share.
+xota VDDA 0 VTOP VG OTAO IB_OTA ramp_ota
+vinj RAMP OTAO dc 0 ac 1
+iinj 0 OTAO dc 0 ac 0
 xcint RAMP VG cap_cmim w=81.6u l=81.6u
 rrst RST 0 1k
 rrstb RSTB VDDA 1k
@@ -35,12 +39,9 @@ xprst RAMP RSTB VG VDDA sg13_hv_pmos w=1u l=0.45u
 xwramp RAMP 0 cparasitic c=0.5p
 xwvg VG 0 cparasitic c=20f
 
-* The break closes at DC only, with the ramp held mid-swing, 0.5 V below VTOP.
-lbreak VG INM 1e15
+* DC-only feedback holds the ramp mid-swing, 0.5 V below VTOP
 vdcfb RAMP RFB {vramp_dc}
 ldcfb RFB VG 1e15
-vinj INJ 0 dc 0 ac 1
-cinj INJ INM 1
 
 * conversion load (az 0) or full load (az 1): five columns and the other 59
 vazs AZS 0 {az*vdd}
@@ -58,10 +59,23 @@ xrest VDDA 0 RAMP VCM VBP AZ_IN AZ_OUT column_load
 
 .control
 set wr_singlescale
+save v(OTAO) v(RAMP) i(vinj)
 op
 print v(RAMP) v(VG) v(VTOP)
+
+* voltage injection
 ac dec 20 0.1 1g
-let t = -v(VG)/v(INM)
+let tv = -v(OTAO)/v(RAMP)
+
+* current injection
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 20 0.1 1g
+let iy = -i(vinj)
+let ti = -(iy - 1)/iy
+
+* combined loop gain (Middlebrook)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tre = real(t)
 let tim = imag(t)
 wrdata loop.txt tre tim
