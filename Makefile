@@ -11,8 +11,13 @@ RTL := rtl/maarc_sequencer.sv rtl/maarc_column_latch.sv rtl/maarc_cosim.sv
 
 all: rtl
 
-# Icarus image for the channel bench's d_cosim
+# Icarus image for the channel bench's d_cosim; without RTL sources the channel bench fails and is listed pending
+ifeq ($(wildcard rtl/maarc_cosim.sv),)
+rtl:
+	@echo "rtl: rtl/maarc_cosim.sv is not in the tree, so the channel bench cannot run"
+else
 rtl: build/rtl/maarc_cosim.vvp
+endif
 
 build/rtl/maarc_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
@@ -27,7 +32,7 @@ tables:
 channel: rtl
 	signoff sim signoff/maarc.toml channel --corner tt
 
-test: rtl
+test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl

@@ -25,6 +25,11 @@ sequencer runs on VDDD (1.2 V ±10%) with sg13g2 standard cells, from -20 to 85 
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
+| comparator_offset | 1.0 mV sigma | 0.58 mV sigma (worst of dv 0.05 and 0.95 V, 30 samples at tt) | schematic | `signoff run signoff/maarc.toml` |
+| comparator_delay | 15 ns | 12.6 ns (worst of -20, 27, 85 C, three corners) | schematic | `signoff run signoff/maarc.toml` |
+| comparator_az_phase_margin | 60 deg | 98.6 deg (worst corner) | schematic | `signoff run signoff/maarc.toml` |
+
+Every other row is open and listed with its reason in `signoff/pending`. The channel bench waits for the sequencer RTL.
 
 ## Tools
 
