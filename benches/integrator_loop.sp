@@ -1,5 +1,8 @@
 MAARC integrator loop gain at the conversion and auto-zero loads
 
+* Released comparator gates float at DC, so a 1 TOhm shunt gives the operating point a path.
+.option rshunt=1e12
+
 .param az=0
 .param vramp_dc=-0.5
 

@@ -18,7 +18,7 @@ xsz GZ AZ_OUT DZ VSSA sg13_hv_nmos w=35.4u l=0.45u ng=59
 xcz GZ VSSA cap_cmim w=61.5u l=61.5u
 xazn AZOB AZ_OUT VSSA VSSA sg13_hv_nmos w=17.7u l=0.45u ng=59
 xazp AZOB AZ_OUT VDDA VDDA sg13_hv_pmos w=35.4u l=0.45u ng=59
-xrz DZ VSSA VSSA sg13_hv_nmos w=118u l=0.45u ng=59
+xrz DZ VSSA VSSA VSSA sg13_hv_nmos w=118u l=0.45u ng=59
 xczg DZ GZ cparasitic c=1f
 
 * VBP gates, 59 x (8u + 2u + 2u) of PMOS at L=2u
