@@ -37,5 +37,5 @@ case.
 
 ## CI wall time
 
-A full `signoff run signoff/maarc.toml -j 6` of the present first cuts took about 3 minutes on 8 cores, because the channel
-and ramp benches do not run yet. The aim is 30 minutes once they do.
+`.ci/run` from a clean clone with an empty HOME took 61 s on 8 cores, because the channel and ramp benches do not run yet.
+The aim is 30 minutes once they do.
