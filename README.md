@@ -45,7 +45,7 @@ On a fresh machine two commands do all the set-up and run the work:
 | Command | What it does |
 |---|---|
 | `make channel` | Builds the Icarus image of the logic and runs the channel bench at typical, printing the ten columns' codes, their ideal codes and the code error in steps |
-| `make test` | Builds the logic and passes the tests: the pattern, the measurements, the RTL in Icarus and the sizing scripts |
+| `make test` | Runs the tests: the pattern, the measurements and the sizing scripts' parsing |
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, and `make tables` writes the gm/ID and delay tables into
 `build/tables/`. `.ci/run` installs what the tests use, then runs `make test`, `make signoff` and prints the pending list.
