@@ -7,17 +7,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL := rtl/maarc_sequencer.sv rtl/maarc_column_latch.sv rtl/maarc_cosim.sv
 
-.PHONY: all rtl tables channel test signoff pending crossings clean
+.PHONY: all rtl tables channel test signoff pending clean
 
 all: rtl
 
-# Icarus image for the channel bench's d_cosim; without RTL sources the channel bench fails and is listed pending
-ifeq ($(wildcard rtl/maarc_cosim.sv),)
-rtl:
-	@echo "rtl: rtl/maarc_cosim.sv is not in the tree, so the channel bench cannot run"
-else
+# Icarus image for the channel bench's d_cosim
 rtl: build/rtl/maarc_cosim.vvp
-endif
 
 build/rtl/maarc_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
@@ -28,7 +23,7 @@ tables:
 	$(PYTHON) -m maarc.sizing.gmid
 	$(PYTHON) -m maarc.sizing.delay
 
-# the channel at typical, five columns' codes and errors
+# the channel at typical: the ten codes, their ideal levels and the code error in steps
 channel: rtl
 	signoff sim signoff/maarc.toml channel --corner tt
 

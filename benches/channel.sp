@@ -1,52 +1,60 @@
-MAARC channel bench: two -6 dB rows, five transistor columns
-.include ../cells/ramp_gen.spice
-.include ../cells/channel.spice
+MAARC channel bench: two -6 dB rows, five transistor columns and a flat field
+.include $ROOT/cells/ramp_gen.spice
+.include $ROOT/cells/channel.spice
 
-.param vddd=1.2
-.param lsb={1.0/4096}
+* released comparator gates float at DC, so a 1 TOhm shunt gives the operating point a path
+.option rshunt=1e12
+
+.param lsb={1/4096}
 .param tclk=40n
 .param trow={771*tclk}
-.param t0={4*tclk}
-.param trim=1
+.param t0={2.5*tclk}
 .param vreset=2.0
 .param vstep=20m
+* VTOP and VCM are 18/33 and 13/33 of VDDA in bias_gen
+.param vtop_ic={vdd*18/33} vcm_ic={vdd*13/33}
 
-* row 1 near 50, 400, 1230, 2460 and 3900 LSB, mid-step
-.param d10=50.5 d11=400 d12=1229.5 d13=2458.5 d14=3894
-* row 2 at 0 and 4 LSB, near 4060, at 4095.5 and above full scale
-.param d20=0 d21=4 d22=4062 d23=4095.5 d24=4200
+* row 1: one level in each width region, at 0.1 or 0.9 of its step
+.param d10=50.9 d11=398.4 d12=1232.3 d13=2454.1 d14=3899.6
+* row 2: the bottom, the top and past full scale
+.param d20=0 d21=4.9 d22=4056.4 d23=4095.5 d24=4200
+* the other 59 columns: dark in row 1, bright in row 2
+.param dl1=50 dl2=3900
 
-* supplies, split so that each power figure has its own source
+* supplies, one source for each power figure
 vdda vdda 0 {vdd}
 vdda_col vdda_col 0 {vdd}
+vdda_load vdda_load 0 {vdd}
+vdda_trim vdda_trim 0 {vdd}
 vddd vddd 0 {vddd}
 vddd_col vddd_col 0 {vddd}
 vdig vdig 0 {vddd}
 
-* bias pins, current into each pin through a high source impedance
-iibias 0 ibias 10u
+* bias pins, currents into the pins through high source impedance
+iibias 0 ibias dc 10u
 ribias ibias 0 100meg
-iiref 0 iref {0.98u*trim}
+biref 0 iref i={0.98u*lsb*cint_kit/tclk*15}/max(i(vtrimout), 0.5u)
 riref iref 0 1g
 
-* clock and static inputs with source impedance and edges
+* clock with 1 ns edges, rising at (k + 0.5) clocks
 vclk clk_src 0 pulse(0 {vddd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 {2*tclk+tclk/4} 0 {2*tclk+tclk/4+1n} {vddd})
+vrst rst_src 0 pwl(0 0 {2.25*tclk} 0 {2.25*tclk+1n} {vddd})
 rrst rst_src rst_n 1k
-rstart start 0 1k
-vstart start_src 0 {vddd}
-rstart2 start_src start 1k
+
+* START held high, mode 0 (-6 dB), LATENCY 4
+rstart start vdig 1k
 rmode1 mode1 0 1k
 rmode0 mode0 0 1k
 rlat2 lat2 vdig 1k
 rlat1 lat1 0 1k
-rlat0 lat0 vdig 1k
+rlat0 lat0 0 1k
 
 * sequencer and column latches in Icarus
 abridge_in [clk rst_n start mode1 mode0 lat2 lat1 lat0 trip_n4 trip_n3 trip_n2 trip_n1 trip_n0]
 + [dclk drst_n dstart dmode1 dmode0 dlat2 dlat1 dlat0 dtrip4 dtrip3 dtrip2 dtrip1 dtrip0] to_digital
-.model to_digital adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=100p fall_delay=100p)
+* one threshold, since a clock that passes through an unknown level gives Icarus two posedges
+.model to_digital adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=100p fall_delay=100p)
 alogic [dclk drst_n dstart dmode1 dmode0 dlat2 dlat1 dlat0 dtrip4 dtrip3 dtrip2 dtrip1 dtrip0]
 + [ddac3 ddac2 ddac1 ddac0 dramp_rst daz_in daz_out dpix_rst dpix_tx
 + dc4_11 dc4_10 dc4_9 dc4_8 dc4_7 dc4_6 dc4_5 dc4_4 dc4_3 dc4_2 dc4_1 dc4_0
@@ -56,7 +64,7 @@ alogic [dclk drst_n dstart dmode1 dmode0 dlat2 dlat1 dlat0 dtrip4 dtrip3 dtrip2 
 + dc0_11 dc0_10 dc0_9 dc0_8 dc0_7 dc0_6 dc0_5 dc0_4 dc0_3 dc0_2 dc0_1 dc0_0] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/maarc_cosim.vvp"]
 
-* control outputs to the kit buffers on VDDD
+* controls through kit buffers on VDDD
 abridge_ctl [ddac3 ddac2 ddac1 ddac0 dramp_rst daz_in daz_out] [sdac3 sdac2 sdac1 sdac0 sramp_rst saz_in saz_out] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=200p t_fall=200p)
 xbuf3 dac3 sdac3 vdig 0 sg13g2_buf_1
@@ -68,17 +76,50 @@ xbufi az_in saz_in vdig 0 sg13g2_buf_1
 xbufo az_out saz_out vdig 0 sg13g2_buf_1
 
 * the channel
-xdut vdda vdda_col 0 vddd vddd_col 0 ibias iref pix0 pix1 pix2 pix3 pix4
+xdut vdda vdda_col vdda_load 0 vddd vddd_col 0 ibias iref pix0 pix1 pix2 pix3 pix4 pixl
 + dac0 dac1 dac2 dac3 ramp_rst az_in az_out trip0 trip1 trip2 trip3 trip4 ramp channel
 
-* comparator outputs through kit inverters to the bridges
+* comparator outputs through kit inverters to the bridge
 xinv0 trip_n0 trip0 vdig 0 sg13g2_inv_1
 xinv1 trip_n1 trip1 vdig 0 sg13g2_inv_1
 xinv2 trip_n2 trip2 vdig 0 sg13g2_inv_1
 xinv3 trip_n3 trip3 vdig 0 sg13g2_inv_1
 xinv4 trip_n4 trip4 vdig 0 sg13g2_inv_1
 
-* captured codes as analog levels for the measures
+* pixel source follower: reset level with its release step, then the signal over the transfer
+.subckt pixel line d1=0 d2=0 rout=10k cline=1p
+vsf sf 0 pwl(0 {vreset+vstep}
++ {t0+89*tclk} {vreset+vstep} {t0+89*tclk+5n} {vreset}
++ {t0+128*tclk} {vreset} {t0+144*tclk} {vreset-d1*lsb}
++ {t0+trow} {vreset-d1*lsb} {t0+trow+20n} {vreset+vstep}
++ {t0+trow+89*tclk} {vreset+vstep} {t0+trow+89*tclk+5n} {vreset}
++ {t0+trow+128*tclk} {vreset} {t0+trow+144*tclk} {vreset-d2*lsb})
+rsf sf line {rout}
+cwire line 0 {cline}
+.ends pixel
+xpix0 pix0 pixel d1={d10} d2={d20}
+xpix1 pix1 pixel d1={d11} d2={d21}
+xpix2 pix2 pixel d1={d12} d2={d22}
+xpix3 pix3 pixel d1={d13} d2={d23}
+xpix4 pix4 pixel d1={d14} d2={d24}
+* 59 lines in parallel
+xpixl pixl pixel d1={dl1} d2={dl2} rout={10k/59} cline=59p
+
+* trim: IREF is 0.98 uA scaled so that the fall from the first step to code 4083 is 4083 LSB, that is, so
+* that a unit carries LSB * C_int / T. The unit current comes from the operating point of a trim copy of
+* ramp_dac at code 15, and C_int from the kit's MIM parameters for the 81.6 um square of ramp_gen (the ramp
+* bench's AC run measures the same 10.0009 pF at tt). The trim is in place before the first row, because
+* after a step of IREF the DAC reference takes about 5 us a time constant to settle.
+iirtrim 0 irtrim dc 0.98u
+rirtrim irtrim 0 1g
+vtrimtop trimtop 0 {vtop_ic}
+vtrimout trimout trimtop 0
+rtrimh trimh vdda_trim 1k
+rtriml triml 0 1k
+xtrim vdda_trim 0 irtrim trimtop trimh triml trimh triml trimh triml trimh triml trimout ramp_dac
+.param cint_kit={cap_carea*81.6*81.6 + 40e-18*4*81.6}
+
+* captured codes as levels for the measures
 abridge_code [dc4_11 dc4_10 dc4_9 dc4_8 dc4_7 dc4_6 dc4_5 dc4_4 dc4_3 dc4_2 dc4_1 dc4_0
 + dc3_11 dc3_10 dc3_9 dc3_8 dc3_7 dc3_6 dc3_5 dc3_4 dc3_3 dc3_2 dc3_1 dc3_0
 + dc2_11 dc2_10 dc2_9 dc2_8 dc2_7 dc2_6 dc2_5 dc2_4 dc2_3 dc2_2 dc2_1 dc2_0
@@ -90,126 +131,100 @@ abridge_code [dc4_11 dc4_10 dc4_9 dc4_8 dc4_7 dc4_6 dc4_5 dc4_4 dc4_3 dc4_2 dc4_
 + c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
 + c0_11 c0_10 c0_9 c0_8 c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0] code_level
 .model code_level dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
-bcode0 code0 0 v={v(c0_11)*2048 + v(c0_10)*1024 + v(c0_9)*512 + v(c0_8)*256 + v(c0_7)*128 + v(c0_6)*64 + v(c0_5)*32 + v(c0_4)*16 + v(c0_3)*8 + v(c0_2)*4 + v(c0_1)*2 + v(c0_0)*1}
-rcode0 code0 0 1meg
-bcode1 code1 0 v={v(c1_11)*2048 + v(c1_10)*1024 + v(c1_9)*512 + v(c1_8)*256 + v(c1_7)*128 + v(c1_6)*64 + v(c1_5)*32 + v(c1_4)*16 + v(c1_3)*8 + v(c1_2)*4 + v(c1_1)*2 + v(c1_0)*1}
-rcode1 code1 0 1meg
-bcode2 code2 0 v={v(c2_11)*2048 + v(c2_10)*1024 + v(c2_9)*512 + v(c2_8)*256 + v(c2_7)*128 + v(c2_6)*64 + v(c2_5)*32 + v(c2_4)*16 + v(c2_3)*8 + v(c2_2)*4 + v(c2_1)*2 + v(c2_0)*1}
-rcode2 code2 0 1meg
-bcode3 code3 0 v={v(c3_11)*2048 + v(c3_10)*1024 + v(c3_9)*512 + v(c3_8)*256 + v(c3_7)*128 + v(c3_6)*64 + v(c3_5)*32 + v(c3_4)*16 + v(c3_3)*8 + v(c3_2)*4 + v(c3_1)*2 + v(c3_0)*1}
-rcode3 code3 0 1meg
-bcode4 code4 0 v={v(c4_11)*2048 + v(c4_10)*1024 + v(c4_9)*512 + v(c4_8)*256 + v(c4_7)*128 + v(c4_6)*64 + v(c4_5)*32 + v(c4_4)*16 + v(c4_3)*8 + v(c4_2)*4 + v(c4_1)*2 + v(c4_0)*1}
-rcode4 code4 0 1meg
+.subckt code_value value b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
+bvalue value 0 v={v(b11)*2048 + v(b10)*1024 + v(b9)*512 + v(b8)*256 + v(b7)*128 + v(b6)*64
++ + v(b5)*32 + v(b4)*16 + v(b3)*8 + v(b2)*4 + v(b1)*2 + v(b0)}
+.ends code_value
+xcode0 code0 c0_11 c0_10 c0_9 c0_8 c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 code_value
+xcode1 code1 c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 code_value
+xcode2 code2 c2_11 c2_10 c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 code_value
+xcode3 code3 c3_11 c3_10 c3_9 c3_8 c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 code_value
+xcode4 code4 c4_11 c4_10 c4_9 c4_8 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 code_value
 
-* pixel source followers: 10 kOhm, 1 pF line, 20 mV reset release, transfer over 16 clocks
-vpix0 psrc0 0 pwl(0 {vreset+vstep}
-+ {t0+89*tclk} {vreset+vstep} {t0+89*tclk+5n} {vreset}
-+ {t0+116*tclk} {vreset} {t0+132*tclk} {vreset-d10*lsb}
-+ {t0+trow} {vreset-d10*lsb} {t0+trow+20n} {vreset+vstep}
-+ {t0+trow+89*tclk} {vreset+vstep} {t0+trow+89*tclk+5n} {vreset}
-+ {t0+trow+116*tclk} {vreset} {t0+trow+132*tclk} {vreset-d20*lsb})
-rpix0 psrc0 pix0 10k
-cline0 pix0 0 1p
-vpix1 psrc1 0 pwl(0 {vreset+vstep}
-+ {t0+89*tclk} {vreset+vstep} {t0+89*tclk+5n} {vreset}
-+ {t0+116*tclk} {vreset} {t0+132*tclk} {vreset-d11*lsb}
-+ {t0+trow} {vreset-d11*lsb} {t0+trow+20n} {vreset+vstep}
-+ {t0+trow+89*tclk} {vreset+vstep} {t0+trow+89*tclk+5n} {vreset}
-+ {t0+trow+116*tclk} {vreset} {t0+trow+132*tclk} {vreset-d21*lsb})
-rpix1 psrc1 pix1 10k
-cline1 pix1 0 1p
-vpix2 psrc2 0 pwl(0 {vreset+vstep}
-+ {t0+89*tclk} {vreset+vstep} {t0+89*tclk+5n} {vreset}
-+ {t0+116*tclk} {vreset} {t0+132*tclk} {vreset-d12*lsb}
-+ {t0+trow} {vreset-d12*lsb} {t0+trow+20n} {vreset+vstep}
-+ {t0+trow+89*tclk} {vreset+vstep} {t0+trow+89*tclk+5n} {vreset}
-+ {t0+trow+116*tclk} {vreset} {t0+trow+132*tclk} {vreset-d22*lsb})
-rpix2 psrc2 pix2 10k
-cline2 pix2 0 1p
-vpix3 psrc3 0 pwl(0 {vreset+vstep}
-+ {t0+89*tclk} {vreset+vstep} {t0+89*tclk+5n} {vreset}
-+ {t0+116*tclk} {vreset} {t0+132*tclk} {vreset-d13*lsb}
-+ {t0+trow} {vreset-d13*lsb} {t0+trow+20n} {vreset+vstep}
-+ {t0+trow+89*tclk} {vreset+vstep} {t0+trow+89*tclk+5n} {vreset}
-+ {t0+trow+116*tclk} {vreset} {t0+trow+132*tclk} {vreset-d23*lsb})
-rpix3 psrc3 pix3 10k
-cline3 pix3 0 1p
-vpix4 psrc4 0 pwl(0 {vreset+vstep}
-+ {t0+89*tclk} {vreset+vstep} {t0+89*tclk+5n} {vreset}
-+ {t0+116*tclk} {vreset} {t0+132*tclk} {vreset-d14*lsb}
-+ {t0+trow} {vreset-d14*lsb} {t0+trow+20n} {vreset+vstep}
-+ {t0+trow+89*tclk} {vreset+vstep} {t0+trow+89*tclk+5n} {vreset}
-+ {t0+trow+116*tclk} {vreset} {t0+trow+132*tclk} {vreset-d24*lsb})
-rpix4 psrc4 pix4 10k
-cline4 pix4 0 1p
+* start as a previous row leaves the channel: the ramp and its virtual ground at VTOP and the released
+* gates at VCM, since the op sees the logic before its reset, and
+* charging 64 columns through the 80 kOhm VCM line would take tens of microseconds
+.ic v(ramp)={vtop_ic} v(xdut.xramp.vg)={vtop_ic}
+.ic v(xdut.xcol0.gp)={vcm_ic} v(xdut.xcol0.gm)={vcm_ic} v(xdut.xcol1.gp)={vcm_ic} v(xdut.xcol1.gm)={vcm_ic}
+.ic v(xdut.xcol2.gp)={vcm_ic} v(xdut.xcol2.gm)={vcm_ic} v(xdut.xcol3.gp)={vcm_ic} v(xdut.xcol3.gm)={vcm_ic}
+.ic v(xdut.xcol4.gp)={vcm_ic} v(xdut.xcol4.gm)={vcm_ic} v(xdut.xrest.gp)={vcm_ic} v(xdut.xrest.gm)={vcm_ic}
 
-* timing references for the control section
-vtzero ntzero 0 {t0}
-rtzero ntzero 0 1meg
-vtclock ntclock 0 {tclk}
-rtclock ntclock 0 1meg
-
-* ideal codes, clipped to the code range
-.meas tran ideal_r1_c0 param='d10'
-.meas tran ideal_r1_c1 param='d11'
-.meas tran ideal_r1_c2 param='d12'
-.meas tran ideal_r1_c3 param='d13'
-.meas tran ideal_r1_c4 param='d14'
-.meas tran ideal_r2_c0 param='max(d20,0)'
-.meas tran ideal_r2_c1 param='d21'
-.meas tran ideal_r2_c2 param='d22'
-.meas tran ideal_r2_c3 param='min(d23,4095)'
-.meas tran ideal_r2_c4 param='min(d24,4095)'
+* values that the control section reads
+.csparam t0={t0} tclk={tclk} trow={trow} lsb={lsb} cint_kit={cint_kit}
+.csparam d10={d10} d11={d11} d12={d12} d13={d13} d14={d14}
+.csparam d20={d20} d21={d21} d22={d22} d23={d23} d24={d24}
 
 .control
-* trim run over one row (772 clocks after t0): IREF is scaled so that the fall from the released level
-* to code 4083 is 4083 LSB
-tran 0.5n 31.6u
-meas tran tzero find v(ntzero) at=1n
-meas tran tclock find v(ntclock) at=1n
-let t_flat = tzero + 156*tclock
-meas tran v_start find v(ramp) at=$&t_flat
-let level = v_start - 1.2207e-4
-meas tran t_leave when v(ramp)=$&level fall=1 td=$&t_flat
-let lag = t_leave - (tzero + 157.5*tclock)
-let t_end = tzero + 764*tclock + lag
-meas tran v_end find v(ramp) at=$&t_end
-let trim_found = 4083*2.44140625e-4/(v_start - v_end)
-let ramp_lag_ns = lag*1e9
-print trim_found ramp_lag_ns
-alterparam trim = $&trim_found
-reset
+tran 5n 62.4u
+meas tran i_trim find i(vtrimout) at=40n
+let unit_current = i_trim/15
+let trim_found = lsb*cint_kit/tclk/unit_current
+print unit_current trim_found
 
-* two rows back to back with the trimmed reference
-tran 0.5n 65.2u
+* ideal levels; the code error clips them to the code range
+let ideal_r1_c0 = d10
+let ideal_r1_c1 = d11
+let ideal_r1_c2 = d12
+let ideal_r1_c3 = d13
+let ideal_r1_c4 = d14
+let ideal_r2_c0 = d20
+let ideal_r2_c1 = d21
+let ideal_r2_c2 = d22
+let ideal_r2_c3 = d23
+let ideal_r2_c4 = d24
+print ideal_r1_c0 ideal_r1_c1 ideal_r1_c2 ideal_r1_c3 ideal_r1_c4
+print ideal_r2_c0 ideal_r2_c1 ideal_r2_c2 ideal_r2_c3 ideal_r2_c4
 
-* captured codes: row 1 is held during row 2, row 2 after its tail
-let t_row1 = tzero + 971*tclock
-let t_row2 = tzero + 1602*tclock
-meas tran code_r1_c0 find v(code0) at=$&t_row1
-meas tran code_r1_c1 find v(code1) at=$&t_row1
-meas tran code_r1_c2 find v(code2) at=$&t_row1
-meas tran code_r1_c3 find v(code3) at=$&t_row1
-meas tran code_r1_c4 find v(code4) at=$&t_row1
-meas tran code_r2_c0 find v(code0) at=$&t_row2
-meas tran code_r2_c1 find v(code1) at=$&t_row2
-meas tran code_r2_c2 find v(code2) at=$&t_row2
-meas tran code_r2_c3 find v(code3) at=$&t_row2
-meas tran code_r2_c4 find v(code4) at=$&t_row2
+* codes: row 1 is read during row 2, row 2 after its own tail
+let t_read1 = t0 + trow + 400*tclk
+let t_read2 = t0 + 2*trow + 8*tclk
+meas tran code_r1_c0 find v(code0) at=$&t_read1
+meas tran code_r1_c1 find v(code1) at=$&t_read1
+meas tran code_r1_c2 find v(code2) at=$&t_read1
+meas tran code_r1_c3 find v(code3) at=$&t_read1
+meas tran code_r1_c4 find v(code4) at=$&t_read1
+meas tran code_r2_c0 find v(code0) at=$&t_read2
+meas tran code_r2_c1 find v(code1) at=$&t_read2
+meas tran code_r2_c2 find v(code2) at=$&t_read2
+meas tran code_r2_c3 find v(code3) at=$&t_read2
+meas tran code_r2_c4 find v(code4) at=$&t_read2
 
-* power over the second row: ramp group (VDDA, VDDD, bias pins) and one column (average of five)
-let t_from = tzero + 771*tclock
-let t_to = tzero + 2*771*tclock
+* trip times after each row's conversion start, for comparing simulator settings
+let t_conv1 = t0 + 157*tclk
+let t_conv2 = t0 + trow + 157*tclk
+meas tran trip_r1_c0 when v(trip_n0)=0.5 fall=1 td=$&t_conv1
+meas tran trip_r1_c1 when v(trip_n1)=0.5 fall=1 td=$&t_conv1
+meas tran trip_r1_c2 when v(trip_n2)=0.5 fall=1 td=$&t_conv1
+meas tran trip_r1_c3 when v(trip_n3)=0.5 fall=1 td=$&t_conv1
+meas tran trip_r1_c4 when v(trip_n4)=0.5 fall=1 td=$&t_conv1
+meas tran trip_r2_c1 when v(trip_n1)=0.5 fall=1 td=$&t_conv2
+meas tran trip_r2_c2 when v(trip_n2)=0.5 fall=1 td=$&t_conv2
+meas tran trip_r2_c3 when v(trip_n3)=0.5 fall=1 td=$&t_conv2
+
+* ramp drift in row 2 from the release of stage 2 to the first step, which every column reads as offset
+let t_az_out = t0 + trow + 122*tclk
+let t_first = t0 + trow + 157*tclk
+meas tran ramp_at_release find v(ramp) at=$&t_az_out
+meas tran ramp_at_start find v(ramp) at=$&t_first
+let ramp_drift_uv = (ramp_at_start - ramp_at_release)*1e6
+print ramp_drift_uv
+
+* power over the second row: the ramp generator with bias_gen and level_up (VDDA, VDDD, IBIAS and
+* IREF pins), and one column (comparator on VDDA and its inverter on VDDD, the average of five)
+let t_from = t0 + trow
+let t_to = t0 + 2*trow
 meas tran i_ramp_a avg i(vdda) from=$&t_from to=$&t_to
 meas tran i_ramp_d avg i(vddd) from=$&t_from to=$&t_to
 meas tran i_col_a avg i(vdda_col) from=$&t_from to=$&t_to
 meas tran i_col_d avg i(vddd_col) from=$&t_from to=$&t_to
-meas tran v_ibias avg v(ibias) from=$&t_from to=$&t_to
-meas tran v_iref avg v(iref) from=$&t_from to=$&t_to
 meas tran v_a avg v(vdda) from=$&t_from to=$&t_to
 meas tran v_d avg v(vddd) from=$&t_from to=$&t_to
+meas tran v_ibias avg v(ibias) from=$&t_from to=$&t_to
+meas tran v_iref avg v(iref) from=$&t_from to=$&t_to
 let ramp_power_mw = (-i_ramp_a*v_a - i_ramp_d*v_d + 10e-6*v_ibias + 0.98e-6*trim_found*v_iref)*1e3
 let column_power_uw = (-i_col_a*v_a - i_col_d*v_d)/5*1e6
 print ramp_power_mw column_power_uw
 .endc
+
+
 .end

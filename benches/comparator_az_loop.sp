@@ -20,7 +20,7 @@ vazo AZ_OUT 0 {vdd}
 
 * The stage 2 gate-drain loop is broken between D2 and the switch (D2S). The input reset holds
 * the gates at VCM, a fixed reference, and no signal returns to them, so it is not a loop.
-xdut VDDA 0 VDDD 0 INP INM VCM VBP AZ_IN AZ_OUT OUT D2 D2S comparator_core
+xdut VDDA 0 VDDD 0 INP INM VCM VBP AZ_IN AZ_OUT OUT D2 D2S GP GM G2 comparator_core
 vinj D2S D2 dc 0 ac 1
 iinj 0 D2 dc 0 ac 0
 xload TRIP_N OUT VDDD 0 sg13g2_inv_1

@@ -19,13 +19,14 @@ vramp RAMPS 0 pwl(0 {th} 4.6u {th} 4.601u {th+lsb} 5u {th+lsb} 5.001u {th-lsb})
 rramp RAMPS INM 1k
 xwm INM 0 cparasitic c=0.2p
 
-* auto-zero controls, 2 ns edges through 1 kOhm: az_in opens at 2 us, az_out two clocks later
+* auto-zero controls: az_in opens at 2 us with a 2 ns edge through 1 kOhm, az_out ten clocks later
+* through the 1.5 kOhm of its line driver into the line's 1.5 pF, as in the channel
 vazi AZIS 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
 razi AZIS AZ_IN 1k
 xwi AZ_IN 0 cparasitic c=0.5p
-vazo AZOS 0 pwl(0 {vdd} 2.08u {vdd} 2.082u 0)
-razo AZOS AZ_OUT 1k
-xwo AZ_OUT 0 cparasitic c=0.5p
+vazo AZOS 0 pwl(0 {vdd} 2.4u {vdd} 2.4002u 0)
+razo AZOS AZ_OUT 1.5k
+xwo AZ_OUT 0 cparasitic c=1.5p
 
 * device and its load
 xdut VDDA 0 VDDD 0 INP INM VCM VBP AZ_IN AZ_OUT OUT comparator

@@ -58,11 +58,16 @@ xc1 VDDA 0 VDDD 0 PIX RAMP VCM VBP AZ_IN AZ_OUT OUT1 comparator
 xc2 VDDA 0 VDDD 0 PIX RAMP VCM VBP AZ_IN AZ_OUT OUT2 comparator
 xc3 VDDA 0 VDDD 0 PIX RAMP VCM VBP AZ_IN AZ_OUT OUT3 comparator
 xc4 VDDA 0 VDDD 0 PIX RAMP VCM VBP AZ_IN AZ_OUT OUT4 comparator
-xrest VDDA 0 RAMP VCM VBP AZ_IN AZ_OUT column_load
+
+* the other 59 columns on their own pixel lines: 10 kOhm/59 and 59 x 1 pF
+vpixl PIXLS 0 2.0
+rpixl PIXLS PIXL {10k/59}
+xwpixl PIXL 0 cparasitic c=59p
+xrest VDDA 0 PIXL RAMP VCM VBP AZ_IN AZ_OUT column_load
 
 .control
 set wr_singlescale
-save v(OTAO) v(RAMP) i(vinj)
+save v(OTAO) v(RAMP) v(VG) v(VTOP) i(vinj)
 op
 print v(RAMP) v(VG) v(VTOP)
 

@@ -1,5 +1,5 @@
 * MAARC channel
-.subckt channel VDDA VDDA_COL VSSA VDDD VDDD_COL VSSD IBIAS IREF PIX0 PIX1 PIX2 PIX3 PIX4
+.subckt channel VDDA VDDA_COL VDDA_LOAD VSSA VDDD VDDD_COL VSSD IBIAS IREF PIX0 PIX1 PIX2 PIX3 PIX4 PIXL
 + DAC0 DAC1 DAC2 DAC3 RAMP_RST AZ_IN AZ_OUT TRIP0 TRIP1 TRIP2 TRIP3 TRIP4 RAMP
 
 * references and column bias lines
@@ -12,7 +12,12 @@ xlu2 VDDD VSSD VDDA VSSA DAC2 B2 B2B level_up
 xlu3 VDDD VSSD VDDA VSSA DAC3 B3 B3B level_up
 xlu4 VDDD VSSD VDDA VSSA RAMP_RST RST RSTB level_up
 xlu5 VDDD VSSD VDDA VSSA AZ_IN AZI AZIB level_up
-xlu6 VDDD VSSD VDDA VSSA AZ_OUT AZO AZOB level_up
+xlu6 VDDD VSSD VDDA VSSA AZ_OUT AZOD AZOB level_up
+
+* az_out line driver, 1.5 kOhm into the line's 1.5 pF
+* The 2 ns edge is the one for which the stage-2 dummy is sized; a sub-ns edge from the buffer alone left
+* -0.17 mV of offset, and a 150 ns edge let the switch conduct again under a full-scale pixel step.
+xraz AZOD AZO VSSA rppd w=1u l=5.76u
 
 * ramp generator
 xramp VDDA VSSA IREF IB_OTA VTOP B0 B0B B1 B1B B2 B2B B3 B3B RST RSTB RAMP ramp_gen
@@ -25,5 +30,5 @@ xcol3 VDDA_COL VSSA VDDD_COL VSSD PIX3 RAMP VCM VBP AZI AZO TRIP3 comparator
 xcol4 VDDA_COL VSSA VDDD_COL VSSD PIX4 RAMP VCM VBP AZI AZO TRIP4 comparator
 
 * the other 59 columns
-xrest VDDA_COL VSSA RAMP VCM VBP AZI AZO column_load
+xrest VDDA_LOAD VSSA PIXL RAMP VCM VBP AZI AZO column_load
 .ends channel

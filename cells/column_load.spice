@@ -1,31 +1,37 @@
 * MAARC load of 59 columns
-.subckt column_load VDDA VSSA RAMP VCM VBP AZ_IN AZ_OUT
+* One comparator front end with every width scaled by 59 at the same current density and finger width,
+* so a flat field on PIX takes 59 preamps through their gain region together, as the ramp sees them.
+.subckt column_load VDDA VSSA PIX RAMP VCM VBP AZ_IN AZ_OUT
 
-* ramp-side input capacitors, 59 x 2 pF
+* input capacitors, 59 x 2 pF
+* area scaled by 59; the lost perimeter is 0.3 pF of 118 pF
+xcp PIX GP cap_cmim w=280.5u l=280.5u
 xcm RAMP GM cap_cmim w=280.5u l=280.5u
-* ramp-side reset switches, 59 x w=0.6u
-xsm GM AZ_IN VCM VSSA sg13_hv_nmos w=35.4u l=0.45u ng=59
-* ramp-side preamp gates, 59 x w=16u l=0.5u
-xgm VDDA GM VDDA VDDA sg13_hv_pmos w=944u l=0.5u ng=236
 
-* pixel-side input capacitors to the column lines, which hold AC ground
-xcp GP VSSA cap_cmim w=280.5u l=280.5u
+* input reset to VCM, 59 x 0.6u/0.45u
 xsp GP AZ_IN VCM VSSA sg13_hv_nmos w=35.4u l=0.45u ng=59
-xgp VDDA GP VDDA VDDA sg13_hv_pmos w=944u l=0.5u ng=236
+xsm GM AZ_IN VCM VSSA sg13_hv_nmos w=35.4u l=0.45u ng=59
 
-* stage 2 switches, dummy inverters and coupling nodes on AZ_OUT
-xsz GZ AZ_OUT DZ VSSA sg13_hv_nmos w=35.4u l=0.45u ng=59
-xcz GZ VSSA cap_cmim w=61.5u l=61.5u
-xazn AZOB AZ_OUT VSSA VSSA sg13_hv_nmos w=17.7u l=0.45u ng=59
-xazp AZOB AZ_OUT VDDA VDDA sg13_hv_pmos w=35.4u l=0.45u ng=59
-xrz DZ VSSA VSSA VSSA sg13_hv_nmos w=118u l=0.45u ng=59
-xczg DZ GZ cparasitic c=1f
+* preamp tails, 59 x 12u/2u at 31 uA
+xmt TAIL VBP VDDA VDDA sg13_hv_pmos w=708u l=2u ng=354
+* input pair, 59 x 24u/0.5u in 4u fingers
+xm1 X GP TAIL VDDA sg13_hv_pmos w=1416u l=0.5u ng=354
+xm2 XB GM TAIL VDDA sg13_hv_pmos w=1416u l=0.5u ng=354
+* loads, 59 x (5.6u, 5.25u and the 0.35u diode finger) at L=3u in 0.35u fingers
+* The ramp side is the diode, so its Miller term stays small.
+xm3 XB XB VSSA VSSA sg13_hv_nmos w=330.4u l=3u ng=944
+xm4 X XB VSSA VSSA sg13_hv_nmos w=309.75u l=3u ng=885
+xm5 X X VSSA VSSA sg13_hv_nmos w=20.65u l=3u ng=59
 
-* VBP gates, 59 x (8u + 2u + 2u) of PMOS at L=2u
-xbp VDDA VBP VDDA VDDA sg13_hv_pmos w=708u l=2u ng=59
+* coupling capacitors (59 x 0.2 pF) and stage 2, so X sees its own load and auto-zero
+xcc X G2 cap_cmim w=88.33u l=88.33u
+xm2p D2 VBP VDDA VDDA sg13_hv_pmos w=118u l=2u ng=59
+xm2n D2 G2 VSSA VSSA sg13_hv_nmos w=82.6u l=0.45u ng=59
+xsz G2 AZ_OUT D2 VSSA sg13_hv_nmos w=35.4u l=0.45u ng=59
 
-* line wires across 64 columns
+* line wires across 59 columns, and the MIM bottom plates on the ramp side
 xwr RAMP VSSA cparasitic c=1p
+xwb GM VSSA cparasitic c=0.6p
 xwi AZ_IN VSSA cparasitic c=1p
 xwo AZ_OUT VSSA cparasitic c=1p
 .ends column_load

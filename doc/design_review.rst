@@ -15,8 +15,9 @@ The last column names the test or run that covers the case today, or says plainl
      - Covered by
    * - An input of 50.5 LSB reads 52 or 53 because the code bus was delayed only by the ramp lag
      - Serious
-     - LATENCY input, 5 clocks by default, equal to lag, comparator delay, synchroniser and capture
-     - Channel bench rows 1 and 2 (channel_typical, channel_corners); Icarus test of the bus delay in ``tests/test_rtl.py``.
+     - LATENCY input covering lag, comparator delay, synchroniser and capture; its default of 4 is the ceiling of the
+       3.5 clocks that the channel run measures
+     - Channel bench rows 1 and 2 (channel_typical, channel_corners); the Icarus test of the bus delay in ``tests/test_rtl.py``.
        The logic bench case against the model's latency is not built yet (pending)
    * - Columns capture code 0 during auto-zero, and a dark column that is already tripped reads 4095
      - Serious
@@ -66,3 +67,67 @@ The last column names the test or run that covers the case today, or says plainl
      - Moderate
      - 108 uV total; 280, 579 and 1,199 rounded steps
      - comparator_noise; ``tests/test_pattern.py``
+   * - The channel bench took about 80 minutes a corner, against 20 minutes and CI's 30
+     - Serious
+     - The trim is read from the operating point of a trim copy of ramp_dac before the first row, so one
+       transient of two rows remains; the deck's 5 ns step was compared with a 1 ns step (design notes)
+     - Bench time table in ``doc/design_notes.md`` and CI's wall time
+   * - The noise estimate counted switch noise and flicker noise that auto-zero cancels
+     - Serious
+     - Stored term taken with the input switches open and weighted by the double-sampling window, coupling capacitor
+       and preamp bandwidth sized from it
+     - comparator_noise at every corner; ``tests/test_noise.py``
+   * - A flat field was never simulated: the other 59 columns were passive capacitors
+     - Serious
+     - column_load is one comparator front end scaled by 59 on its own pixel line, dark in row 1 and bright in row 2
+     - Channel bench rows 1 and 2
+   * - Levels at mid-step read the same with LATENCY one clock off
+     - Serious
+     - Channel levels at 0.1 or 0.9 of the local step
+     - Channel bench rows 1 and 2
+   * - The ramp pedestal was released two clocks before the inputs under the 130 pF auto-zero load
+     - Serious
+     - ramp_rst opens at clock 80, 32 clocks before the inputs
+     - Channel bench row 2 at 0 and 4.9 LSB, and its printed ramp drift from the stage 2 release to the first step
+   * - START was undefined at the end of a row, so rows could be lost or the row period grow to 772 clocks
+     - Serious
+     - START is a level sampled while idle and in the last tail clock
+     - Icarus test, whose rows run back to back with START held (771-clock period). The logic bench is not built
+       yet (pending)
+   * - LATENCY 5 fails every level at 0.9 of a step
+     - Serious
+     - LATENCY is the ceiling of the measured delay, set from the channel run
+     - Channel bench rows 1 and 2; the logic bench cases at 0.1 and 0.9 of a step are not built yet (pending)
+   * - The charge of 64 input switches lands on the ramp line just before stage 2 is released
+     - Moderate
+     - Each release settles before the next; stage 2 is released ten clocks after the inputs (see the next row)
+     - Channel bench rows at 4.9 and 50.9 LSB
+   * - The budgets of the benches' run times did not add up
+     - Serious
+     - Every bench's time is kept in one table with the total
+     - Bench time table in ``doc/design_notes.md`` and CI's wall time
+   * - The noise estimate with the inputs released counted the bench's own source resistors
+     - Moderate
+     - The bench's source resistors are noiseless in the estimate and the terms come from the per-device breakdown
+     - comparator_noise
+   * - A looser simulator setting can move trip times without moving a code
+     - Moderate
+     - A looser setting is judged on each column's trip time (4 ns) and on the ramp (25 uV)
+     - The comparison run recorded in ``doc/design_notes.md``
+   * - Found in the channel run: the preamp output was still recovering from the input release when stage 2 was
+       released two clocks later, so every column carried about 0.6 mV of offset (2.4 steps at code 51)
+     - Serious
+     - az_out opens at clock 122, ten clocks after az_in, and the pixel transfer moves to clocks 128 to 143
+     - Channel bench rows 1 and 2; Icarus test of the row phases
+   * - Found in the channel run: the pixel reset step pulled the VCM line during auto-zero, and on a divider shared
+       with VTOP it moved the ramp by 10 mV after the release
+     - Serious
+     - VTOP and VCM come from separate rppd strings
+     - Channel bench, ramp drift printed for row 2
+   * - Found in the comparator alone: the offset depended on the az_out edge, from -0.17 mV with a sub-ns edge to
+       +0.08 mV with a 2 ns edge, through the stage-2 switch charge and its dummy
+     - Moderate
+     - The az_out line is driven through 100 kOhm so the switch turns off slowly and its charge returns to D2; the
+       dummy is removed
+     - comparator_offset and comparator_delay drive az_out the same way; channel bench rows 1 and 2
+

@@ -9,6 +9,9 @@ FULL_SCALE = 2 ** BITS
 SATURATION_ELECTRONS = 20_000
 MODES = {"0db": 0.0, "-6db": -6.0, "-12db": -12.0}
 
+# names for the command line, where a leading minus reads as an option
+COMMAND_MODES = {"0db": "0db", "minus6db": "-6db", "minus12db": "-12db", "linear": "linear"}
+
 
 def shot_noise_lsb(code, rounded=False):
     """Shot-noise deviation at a code, in LSB."""
@@ -57,14 +60,15 @@ def first_codes(mode):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print a ramp pattern.")
-    parser.add_argument("--mode", choices=[*MODES, "linear"], default="-6db")
+    parser.add_argument("--mode", choices=COMMAND_MODES, default="minus6db")
     parser.add_argument("--rounded", action="store_true", help="round the deviation before the floor")
     parser.add_argument("--table", action="store_true", help="print the first code of each width")
     args = parser.parse_args(argv)
 
-    steps = widths(args.mode, args.rounded)
+    mode = COMMAND_MODES[args.mode]
+    steps = widths(mode, args.rounded)
     if args.table:
-        for width, code in first_codes(args.mode).items():
+        for width, code in first_codes(mode).items():
             print(f"{width} {code}")
     else:
         print(f"steps = {len(steps)}")

@@ -35,6 +35,13 @@ def test_known_error_in_steps():
     assert errors["b"] == pytest.approx(-2)
 
 
+def test_levels_outside_the_range_are_clipped():
+    # 4200 LSB reads 4095 exactly; -3 LSB reads 0 exactly; 4200 reading 4081 is one tail step low
+    errors = errors_in_steps({"a": (4095, 4200), "b": (0, -3), "c": (4081, 4200)})
+    assert errors["a"] == 0 and errors["b"] == 0
+    assert errors["c"] == pytest.approx(-1)
+
+
 def test_worst_is_picked_in_both_orders(tmp_path, capsys):
     for pairs in ({"r1_c0": (52, 50.5), "r1_c1": (3914, 3900)}, {"r1_c1": (3914, 3900), "r1_c0": (52, 50.5)}):
         path = tmp_path / "run.log"

@@ -39,3 +39,9 @@ def test_widths_never_fall_and_never_pass_full_scale():
 def test_unknown_mode_fails():
     with pytest.raises(KeyError):
         pattern.levels("+6db")
+
+
+def test_command_line_takes_every_mode_by_name(capsys):
+    for name, mode in pattern.COMMAND_MODES.items():
+        assert pattern.main(["--mode", name]) == 0
+        assert f"steps = {CASES['steps'][mode]}" in capsys.readouterr().out

@@ -45,11 +45,12 @@ def read_pairs(text):
 
 
 def errors_in_steps(pairs, mode="-6db"):
-    """Signed error of each column in local steps of its ideal code."""
+    """Signed error of each column in local steps of its ideal code, the ideal level clipped to the code range."""
     result = {}
-    for tag, (code, ideal) in pairs.items():
+    for tag, (code, level) in pairs.items():
         if code != round(code) or not 0 <= code < pattern.FULL_SCALE:
             raise MeasureError(f"code_{tag} = {code} is no 12-bit code")
+        ideal = min(max(level, 0.0), pattern.FULL_SCALE - 1)
         result[tag] = (code - ideal) / local_width(ideal, mode)
     return result
 

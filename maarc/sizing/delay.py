@@ -27,7 +27,6 @@ def deck(mos_lib, temp_c, vdda, vddd):
         f"vdda vdda 0 {vdda}", f"vddd vddd 0 {vddd}",
         f"vhigh hsrc 0 pwl(0 0 10n 0 10.2n {vdda} 80n {vdda} 80.2n 0)", "rhigh hsrc hin 1k",
         f"vlow lsrc 0 pwl(0 0 10n 0 10.2n {vddd} 80n {vddd} 80.2n 0)", "rlow lsrc ldrive 1k",
-        "xlowbuf lin ldrive vddd 0 sg13g2_buf_1",
     ]
     measures = []
 
@@ -45,13 +44,14 @@ def deck(mos_lib, temp_c, vdda, vddd):
             measures.append((name, load, f"r_{tag}", f"trig v(m{tag}) val={half} fall=1 targ v(o{tag}) val={half} rise=1"))
             measures.append((name, load, f"f_{tag}", f"trig v(m{tag}) val={half} rise=1 targ v(o{tag}) val={half} fall=1"))
 
-    # level shifter on both outputs
+    # level shifter on both outputs, each from its own kit buffer
     for index, load in enumerate(LOADS_F):
         tag = f"lu_{index}"
-        lines.append(f"x{tag} vddd 0 vdda 0 lin o{tag} ob{tag} level_up")
+        lines.append(f"xbuf{tag} i{tag} ldrive vddd 0 sg13g2_buf_1")
+        lines.append(f"x{tag} vddd 0 vdda 0 i{tag} o{tag} ob{tag} level_up")
         lines += [f"c{tag} o{tag} 0 {load}", f"cb{tag} ob{tag} 0 {load}"]
-        measures.append(("level_up", load, f"r_{tag}", f"trig v(lin) val={vddd / 2} rise=1 targ v(o{tag}) val={vdda / 2} rise=1"))
-        measures.append(("level_up", load, f"f_{tag}", f"trig v(lin) val={vddd / 2} fall=1 targ v(o{tag}) val={vdda / 2} fall=1"))
+        measures.append(("level_up", load, f"r_{tag}", f"trig v(i{tag}) val={vddd / 2} rise=1 targ v(o{tag}) val={vdda / 2} rise=1"))
+        measures.append(("level_up", load, f"f_{tag}", f"trig v(i{tag}) val={vddd / 2} fall=1 targ v(o{tag}) val={vdda / 2} fall=1"))
 
     lines.append(".tran 10p 150n")
     lines += [f".meas tran {key} {spec}" for _, _, key, spec in measures]

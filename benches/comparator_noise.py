@@ -1,0 +1,131 @@
+"""Comparator noise from .noise."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from maarc.measure import noise  # noqa: E402
+from maarc.measure.common import MeasureError  # noqa: E402
+
+# stage 2 release (clock 122) to the end of the tail (clock 771), 40 ns clocks
+HOLD_S = (771 - 122) * 40e-9
+
+# The pixel and ramp source resistors and the IBIAS source are made noiseless, because their
+# noise belongs to the pixel, the ramp generator and the bias pin, not to the comparator.
+FRONT = """\
+.include {header}
+.include {netlist}
+
+* supplies and bias
+vdda VDDA 0 {vdd}
+vddd VDDD 0 {vddd}
+ibias 0 IBIAS dc 10u
+ribias IBIAS 0 100meg noisy=0
+vota IOTA 0 1.5
+xbias VDDA 0 IBIAS VTOP VCM VBP IOTA bias_gen
+
+* pixel and ramp at their auto-zero levels
+vpix PIXS 0 1.6
+rpix PIXS INP 10k noisy=0
+xwp INP 0 cparasitic c=1p
+vramp RAMPS 0 1.8 ac 1
+rramp RAMPS INM 1k noisy=0
+xwm INM 0 cparasitic c=0.2p
+
+* The input switches are open and the gates are held at VCM by noiseless resistors, so the
+* operating point is that of auto-zero and the switches' own kT/C, which stage 2 stores, is left out.
+vazi AZ_IN 0 0
+rholdp GP VCM 1e12 noisy=0
+rholdm GM VCM 1e12 noisy=0
+xload TRIP_N OUT VDDD 0 sg13g2_inv_1
+"""
+
+STORED = """comparator noise stored at the stage 2 release
+{front}
+* stage 2 switch closed
+vazo AZ_OUT 0 {vdd}
+xdut VDDA 0 VDDD 0 INP INM VCM VBP AZ_IN AZ_OUT OUT D2 D2 GP GM G2 comparator_core
+
+.control
+noise v(xdut.X, G2) vramp dec 50 1 10g 1
+setplot noise1
+set filetype=ascii
+write noise_stored.raw
+setplot noise2
+print all
+.endc
+.end
+"""
+
+# G2 is held at D2 by a noiseless resistor, whose pole lies near 50 Hz, far under 1/hold.
+COMPARE = """comparator noise during comparison
+{front}
+* stage 2 switch open
+vazo AZ_OUT 0 0
+rhold2 G2 D2 1e12 noisy=0
+xdut VDDA 0 VDDD 0 INP INM VCM VBP AZ_IN AZ_OUT OUT D2 D2 GP GM G2 comparator_core
+
+.control
+noise v(D2) vramp dec 50 1 10g 1
+setplot noise1
+set filetype=ascii
+write noise_compare.raw
+setplot noise2
+print all
+.endc
+.end
+"""
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def simulate(name, deck):
+    pathlib.Path(f"{name}.sp").write_text(deck)
+    print(f"# running {name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    pathlib.Path(f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        fail(f"{name}: ngspice failed, see {name}.log")
+    if not re.search(r"^onoise_total\s*=", log, re.M):
+        fail(f"{name}: no noise summary in {name}.log")
+    if not pathlib.Path(f"{name}.raw").exists():
+        fail(f"{name}: no {name}.raw")
+
+
+def main():
+    try:
+        header, netlist, folder = (os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vddd = float(os.environ["SIGNOFF_VDDD"])
+    except (KeyError, ValueError) as error:
+        fail(f"environment: {error}")
+    os.chdir(folder)
+    front = FRONT.format(header=header, netlist=netlist, vdd=vdd, vddd=vddd)
+
+    # both configurations
+    simulate("noise_stored", STORED.format(front=front, vdd=vdd))
+    simulate("noise_compare", COMPARE.format(front=front))
+
+    # window, breakdown and figure
+    arguments = ["--stored", "noise_stored.raw", "--compare", "noise_compare.raw", "--hold", f"{HOLD_S:.6e}"]
+    for fragment in ("xdut.xst2", "xdut.xsz", "xdut.xmdum", "xdut.xmaz"):
+        arguments += ["--stage2", fragment]
+    for fragment in ("xbias.xr", "xdut.xsp", "xdut.xsm", "xdut.xsz"):
+        arguments += ["--expect", fragment]
+    try:
+        return noise.main(arguments)
+    except MeasureError as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

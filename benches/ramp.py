@@ -1,0 +1,335 @@
+#!/usr/bin/env python3
+"""Ramp bench: DC trim, then the -6 dB ramp at the conversion load."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from collections import Counter
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from maarc import pattern  # noqa: E402
+from maarc.measure import ramp_error  # noqa: E402
+from maarc.measure.common import MeasureError  # noqa: E402
+
+PERIOD = ramp_error.PERIOD_S
+LSB = ramp_error.LSB_V
+FIRST_CLOCK = ramp_error.FIRST_CLOCK
+TAIL = ramp_error.TAIL_STEPS
+RELEASE_CLOCK = 80
+AZ_IN_CLOCK = 2
+AZ_OUT_CLOCK = 4
+TRANSFER_CLOCKS = (116, 132)
+END_CLOCK = 771
+EDGE = 0.2e-9
+AZ_EDGE = 20e-9
+IREF = 0.98e-6
+VRESET = 2.0
+
+# five columns, one in each width region, and the flat field of the other 59, in LSB below reset
+COLUMNS = [50.1, 400.1, 1229.9, 2460.1, 3894.9]
+FLAT_FIELD = 3500.0
+
+DECK = """\
+MAARC ramp bench, DC trim and -6 dB ramp
+.include {header}
+.include {netlist}
+.include {root}/cells/ramp_gen.spice
+{options}
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* bias pins, current into each pin through a high source impedance
+iibias 0 ibias dc 10u
+ribias ibias 0 100meg
+iiref 0 iref dc {iref}
+riref iref 0 1g
+xbias vdda 0 ibias vtop vcm vbp ib_ota bias_gen
+
+* DAC bits and ramp reset: sequencer levels into kit buffers, then level shifters
+{controls}
+
+* ramp generator as its two halves, so that the virtual ground can be held for the DC run
+xdac vdda 0 iref vtop b0 b0b b1 b1b b2 b2b b3 b3b vg ramp_dac
+xint vdda 0 ib_ota vtop rst rstb vg ramp ramp_integrator
+
+* DC fixtures on the virtual ground and the ramp, 1 Ohm in the DC run and open in the transient
+vhold hold 0 dc 1.8
+rhold hold vg 1e15
+vforce force 0 dc 1.8 ac 0
+rforce force ramp 1e15
+vtophold tophold 0 dc 1.8
+rtophold tophold vtop 1e15
+
+* auto-zero at the start sets the floating gates, then the inputs stay released
+vazi sazi 0 dc {vdd} pwl(0 {vdd} {az_in} {vdd} {az_in_end} 0)
+razi sazi az_in 1k
+vazo sazo 0 dc {vdd} pwl(0 {vdd} {az_out} {vdd} {az_out_end} 0)
+razo sazo az_out 1k
+
+* pixel lines: 10 kOhm and 1 pF each, the other 59 in parallel
+{pixels}
+
+* five columns with their output inverters, and the other 59
+{columns}
+xrest vdda 0 pixl ramp vcm vbp az_in az_out column_load
+
+.control
+save v(ramp) v(vg) v(vtop) v(vcm) i(vhold)
+
+* results of the DC run stay in the constant plot, which every later plot can read
+let idac = vector(16)*0
+let vground = 0
+let cint = 0
+let fall = 0
+let correction = 0
+let reference = 0
+let trim = 1
+
+* virtual ground level with the integrator in reset
+op
+let vground[0] = v(vg)
+print vground v(vtop)
+
+* hold VG and the ramp there, reset open
+alter vhold dc = vground
+alter vforce dc = vground
+alter rhold resistance = 1
+alter rforce resistance = 1
+alter vrst dc = 0
+
+* C_int from the current that the ramp drives into the held virtual ground
+* VTOP is held as well. With auto-zero on, the ramp reached VG through the columns, VCM and VTOP
+* while the references shared a string, and C_int read 0.2 % high.
+alter vtophold dc = v(vtop)
+alter rtophold resistance = 1
+alter vforce acmag = 1
+ac lin 1 100k 100k
+let cint[0] = imag(i(vhold))/(2*pi*100e3)
+alter vforce acmag = 0
+alter rtophold resistance = 1e15
+print cint
+
+* DAC current at every code that the pattern uses, then the trim
+* The reference mirror is not exactly linear in IREF, so the trim is refined three times at the new IREF.
+{dc_passes}
+rusage time
+
+* transient with the trim applied
+alter rhold resistance = 1e15
+alter rforce resistance = 1e15
+alter vrst dc = {vddd}
+alter iiref dc = {iref}*trim
+tran {step} {stop}
+wrdata ramp.txt v(ramp)
+wrdata nodes.txt v(vg) v(vtop) v(vcm)
+rusage time totiter accept rejected
+.endc
+.end
+"""
+
+DC_PASS = """\
+{ops}
+let fall[0] = {period}/cint*({weighted})
+let correction[0] = {target}/fall
+let trim[0] = trim*correction
+let reference[0] = idac[{code}]
+print fall correction trim
+"""
+
+# Every code follows IREF as the widest code does, so a refinement takes one operating point.
+DC_REFINE = """\
+alter iiref dc = {iref}*trim
+op
+let fall[0] = fall*i(vhold)/reference
+let reference[0] = i(vhold)
+let correction[0] = {target}/fall
+let trim[0] = trim*correction
+print fall correction trim
+"""
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def code_of_clock(clock, widths):
+    """DAC code during a row clock: the width of the present step, 0 outside the conversion."""
+    step = clock - FIRST_CLOCK
+    if 0 <= step < len(widths):
+        return widths[step]
+    if len(widths) <= step < len(widths) + TAIL:
+        return widths[-1]
+    return 0
+
+
+def bit_waves(widths):
+    """PWL points of the four DAC bits at sequencer levels, changing only where the code changes."""
+    waves = [[(0.0, 0)] for _ in range(4)]
+    previous = 0
+    for clock in range(END_CLOCK + 1):
+        code = code_of_clock(clock, widths)
+        if code != previous:
+            start = clock * PERIOD
+            for bit, wave in enumerate(waves):
+                old, new = (previous >> bit) & 1, (code >> bit) & 1
+                if old != new:
+                    wave.append((start, old))
+                    wave.append((start + EDGE, new))
+            previous = code
+    return waves
+
+
+def pwl(points, high):
+    text = " ".join(f"{t:.6g} {level * high:.6g}" for t, level in points)
+    return f"pwl({text})"
+
+
+def controls(widths, vddd):
+    lines = []
+    for bit, wave in enumerate(bit_waves(widths)):
+        lines += [f"vdac{bit} sdac{bit} 0 dc 0 {pwl(wave, vddd)}",
+                  f"xbuf{bit} dac{bit} sdac{bit} vddd 0 sg13g2_buf_1",
+                  f"xlu{bit} vddd 0 vdda 0 dac{bit} b{bit} b{bit}b level_up"]
+    release = RELEASE_CLOCK * PERIOD
+    lines += [f"vrst srst 0 dc {vddd} pwl(0 {vddd} {release:.6g} {vddd} {release + EDGE:.6g} 0)",
+              "xbufr ramp_rst srst vddd 0 sg13g2_buf_1",
+              "xlur vddd 0 vdda 0 ramp_rst rst rstb level_up"]
+    return "\n".join(lines)
+
+
+def pixels():
+    start, end = (clock * PERIOD for clock in TRANSFER_CLOCKS)
+    lines = []
+    for index, level in enumerate(COLUMNS + [FLAT_FIELD]):
+        name = "l" if index == len(COLUMNS) else str(index)
+        signal = VRESET - level * LSB
+        lines.append(f"vpix{name} psrc{name} 0 dc {VRESET} pwl(0 {VRESET} {start:.6g} {VRESET} {end:.6g} {signal:.6f})")
+        if name == "l":
+            lines += [f"rpix{name} psrc{name} pix{name} {10e3 / 59:.6g}", f"xwpix{name} pix{name} 0 cparasitic c=59p"]
+        else:
+            lines += [f"rpix{name} psrc{name} pix{name} 10k", f"xwpix{name} pix{name} 0 cparasitic c=1p"]
+    return "\n".join(lines)
+
+
+def columns():
+    lines = []
+    for index in range(len(COLUMNS)):
+        lines += [f"xcol{index} vdda 0 vddd 0 pix{index} ramp vcm vbp az_in az_out trip{index} comparator",
+                  f"xinv{index} trip_n{index} trip{index} vddd 0 sg13g2_inv_1"]
+    return "\n".join(lines)
+
+
+def dc_trim(counts, vddd):
+    """Control lines: DAC current at every code in use, the trim, then three passes at the widest code."""
+    ops = []
+    for code in sorted(counts):
+        for bit in range(4):
+            ops.append(f"alter vdac{bit} dc = {vddd if (code >> bit) & 1 else 0}")
+        ops += ["op", f"let idac[{code}] = i(vhold)"]
+    ops.append("print idac")
+    weighted = " + ".join(f"{count}*idac[{code}]" for code, count in sorted(counts.items()))
+    target = f"{sum(code * n for code, n in counts.items())}*{LSB!r}"
+    widest = max(counts)
+    first = DC_PASS.format(ops="\n".join(ops), period=PERIOD, weighted=weighted, target=target, code=widest)
+    return "\n".join([first] + [DC_REFINE.format(iref=IREF, target=target)] * 3)
+
+
+def deck(env, step, reltol):
+    widths = pattern.widths("-6db")
+    counts = Counter(widths)
+    vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
+    options = f".option reltol={reltol}" if reltol else ""
+    passes = dc_trim(counts, vddd)
+    return DECK.format(
+        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT, options=options,
+        vdd=vdd, vddd=vddd, iref=IREF, controls=controls(widths, vddd), pixels=pixels(), columns=columns(),
+        az_in=AZ_IN_CLOCK * PERIOD, az_in_end=AZ_IN_CLOCK * PERIOD + AZ_EDGE,
+        az_out=AZ_OUT_CLOCK * PERIOD, az_out_end=AZ_OUT_CLOCK * PERIOD + AZ_EDGE,
+        dc_passes=passes, step=step, stop=f"{END_CLOCK * PERIOD:.6g}")
+
+
+def simulate(text):
+    Path("ramp.sp").write_text(text)
+    print("# running ngspice on ramp.sp", flush=True)
+    begin = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", "ramp.sp"], capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    Path("ramp.log").write_text(log)
+    print(f"# ngspice took {time.monotonic() - begin:.1f} s", flush=True)
+    if result.returncode != 0:
+        fail(f"ngspice exited with {result.returncode}, see ramp.log")
+    for bad in (r"^\s*error", r"timestep too small", r"simulation\(s\) aborted", r"no convergence"):
+        if re.search(bad, log, re.I | re.M):
+            fail(f"ngspice reported '{bad}', see ramp.log")
+    return log
+
+
+def last_value(log, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if not found:
+        fail(f"ramp.log has no {name}")
+    return float(found[-1])
+
+
+def dac_currents(log):
+    """DAC current by code from the last idac table of the DC run."""
+    tables = re.findall(r"^Index\s+idac\s*\n-+\n((?:\d+\s+\S+\s*\n)+)", log, re.M)
+    if not tables:
+        fail("ramp.log has no idac table")
+    return [float(line.split()[1]) for line in tables[-1].strip().splitlines()]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Trim the ramp by DC, then simulate and measure the -6 dB ramp.")
+    parser.add_argument("--step", default="3n", help="transient step and largest time step")
+    parser.add_argument("--reltol", default="", help="reltol of the deck, empty for the configuration's")
+    args = parser.parse_args()
+
+    env = os.environ
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_DIR"):
+        if name not in env:
+            fail(f"{name} is not set")
+    os.chdir(env["SIGNOFF_DIR"])
+    print(f"# corner {env.get('SIGNOFF_CORNER')}, {env['SIGNOFF_VDD']} V, {env.get('SIGNOFF_TEMP')} C, "
+          f"seed {env.get('SIGNOFF_SEED')}, step {args.step}, reltol {args.reltol or 'default'}", flush=True)
+
+    log = simulate(deck(env, args.step, args.reltol))
+
+    # trim and DAC figures from the DC run
+    trim = last_value(log, "trim")
+    cint = last_value(log, "cint")
+    correction = last_value(log, "correction")
+    if abs(correction - 1) > 1e-5:
+        fail(f"the last DC pass still corrects the trim by {correction:.7f}")
+    times = [float(value) for value in re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)]
+    if len(times) == 2:
+        print(f"# DC run {times[0]:.1f} s, transient {times[1] - times[0]:.1f} s")
+    print(f"# C_int {cint * 1e12:.4f} pF, IREF {IREF * trim * 1e6:.4f} uA")
+    print(f"trim = {trim:.6f}")
+
+    # binary groups against the mean unit, the one-unit group standing for one unit's error
+    current = dac_currents(log)
+    unit = sum(current[1 << bit] for bit in range(4)) / 15
+    groups = [current[1 << bit] / ((1 << bit) * unit) - 1 for bit in range(4)]
+    print(f"# DAC unit {unit * 1e9:.3f} nA at IREF {IREF * 1e6:.2f} uA; groups 1, 2, 4, 8 against the mean unit: "
+          + ", ".join(f"{100 * g:+.3f} %" for g in groups))
+    print(f"unit_error_pct = {100 * groups[0]:.4f}")
+
+    # ramp against the ideal pattern
+    try:
+        return ramp_error.main(["ramp.txt", "--tail", str(TAIL), "--first-clock", str(FIRST_CLOCK)])
+    except MeasureError as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
