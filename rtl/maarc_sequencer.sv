@@ -41,22 +41,18 @@ module maarc_sequencer #(
     logic [11:0] level;
     logic [11:0] delayed [1:MAX_LATENCY];
 
-    // Step width at a code, from the first code of each width at -6 dB
+    // First code of each width from 14 down to 2 at -6 dB, 12 bits each
+    localparam logic [13*12-1:0] FIRST_CODES = {
+        12'd3817, 12'd3297, 12'd2805, 12'd2354, 12'd1944, 12'd1575, 12'd1247,
+        12'd953, 12'd701, 12'd486, 12'd314, 12'd176, 12'd78
+    };
+
+    // Step width at a code
     function automatic logic [3:0] fast_width(input logic [11:0] code);
         fast_width = 4'd1;
-        if (code >= 12'd78)   fast_width = 4'd2;
-        if (code >= 12'd176)  fast_width = 4'd3;
-        if (code >= 12'd314)  fast_width = 4'd4;
-        if (code >= 12'd486)  fast_width = 4'd5;
-        if (code >= 12'd701)  fast_width = 4'd6;
-        if (code >= 12'd953)  fast_width = 4'd7;
-        if (code >= 12'd1247) fast_width = 4'd8;
-        if (code >= 12'd1575) fast_width = 4'd9;
-        if (code >= 12'd1944) fast_width = 4'd10;
-        if (code >= 12'd2354) fast_width = 4'd11;
-        if (code >= 12'd2805) fast_width = 4'd12;
-        if (code >= 12'd3297) fast_width = 4'd13;
-        if (code >= 12'd3817) fast_width = 4'd14;
+        for (int width = 2; width <= 14; width++)
+            if (code >= FIRST_CODES[12*(width-2) +: 12])
+                fast_width = 4'(width);
     endfunction
 
     // Phases of the present clock

@@ -23,9 +23,10 @@ sequencer runs on VDDD (1.2 V ±10%) with sg13g2 standard cells, from -20 to 85 
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads; nothing is drawn yet. Each comes
-from `signoff sim signoff/maarc.toml BENCH --corner tt,ss_cold,ff_hot`, which runs the same benches as `signoff run`. The
-corners are tt (3.3 V, 27 C), ss_cold (2.97 V, -20 C, passives wcs) and ff_hot (3.63 V, 85 C, passives bcs), with VDDD at
+Every figure below is from the schematic, with junction areas and estimated wire loads; nothing is drawn yet. The figures
+come from `signoff run signoff/maarc.toml` as `.ci/run` runs it from a clean clone. The sign-off judges power and
+comparator_offset at tt only, so their ss_cold and ff_hot figures come from `signoff sim signoff/maarc.toml BENCH --corner
+ss_cold,ff_hot` (with `--samples 30` for the offset), which runs the same decks. The corners are tt (3.3 V, 27 C), ss_cold (2.97 V, -20 C, passives wcs) and ff_hot (3.63 V, 85 C, passives bcs), with VDDD at
 1.2, 1.08 and 1.32 V.
 
 | Row | Limit | tt | ss_cold | ff_hot |
@@ -33,9 +34,9 @@ corners are tt (3.3 V, 27 C), ss_cold (2.97 V, -20 C, passives wcs) and ff_hot (
 | channel_typical, channel_corners (code error) | 1 step at tt, 2 at every corner | 0.1 steps | 0.1 steps | 0.1 steps |
 | ramp_power | 2 mW at tt | 0.460 mW | 0.402 mW | 0.524 mW |
 | column_power | 200 uW at tt | 131 uW | 116 uW | 146 uW |
-| ramp_error | 1.0 mV | 0.20 mV | 0.35 mV | 0.28 mV |
-| ramp_error_mismatch | 1.0 mV, every one of 20 samples | 0.54 mV worst sample | | |
-| integrator_phase_margin (az 0, az 1) | 60 deg | 81.3, 94.6 deg | 81.7, 94.9 deg | 80.7, 94.3 deg |
+| ramp_error | 1.0 mV | 0.19 mV | 0.22 mV | 0.20 mV |
+| ramp_error_mismatch | 1.0 mV, every one of 20 samples at tt | 0.44 mV worst (sample 17), mean 0.22 mV, sigma 0.065 mV | | |
+| integrator_phase_margin (az 0, az 1) | 60 deg | 81.3, 94.6 deg | 81.7, 94.9 deg | 80.8, 94.3 deg |
 | comparator_offset (dv 0.05, 0.95 V) | 1.0 mV sigma of 30 samples | 0.021, 0.214 mV | 0.022, 0.255 mV | 0.026, 0.189 mV |
 | comparator_noise (estimate from .noise) | 120 uV | 75.5 uV | 70.5 uV | 84.4 uV |
 | comparator_delay (worst of -20, 27, 85 C) | 15 ns | 12.2 ns | 12.8 ns | 9.4 ns |

@@ -59,6 +59,24 @@ each bench takes. A figure names the run that made it. Every figure here is from
   stage-3 NMOS. They are 1.4 um wide, and the preamp tail rose from 20 to 31 uA to keep the noise at 83 uV.
 - Rejected: a preamp gain of 33 (delay 14.9 ns), a doubled stage 3 (18 ns), a gain of 13 (noise 95 uV).
 
+### Ramp generator
+
+- Every integrator_loop run stopped, because the deck printed v(VG) without saving it. It saves what it prints, and
+  column_load's pixel line has its own source there.
+- The first ramp transient ran untrimmed (a fall of 4222.7 LSB instead of 4083): the trim factor was created in an analysis
+  plot that the later plots cannot read, so IREF was never scaled. It now lives in the constant plot.
+- C_int read 0.22% high (10.0234 pF), and the trimmed ramp overshot by 1.6 mV at the tail. With auto-zero on, the AC
+  current reached the virtual ground through the columns, VCM, the shared resistor string and VTOP. The AC run holds VTOP
+  and reads 10.0008 pF, as the capacitor model gives.
+- Two mismatch samples stopped with a last trim correction of 1.03e-5, because the DAC reference is not linear in IREF. A
+  third refinement brings the correction to about 1e-8.
+- The delay fit ran into its limit, since the lag is 46 to 51 ns and not the 13 ns of the first loop estimate. The loop
+  crosses over at 12.4 MHz, but the DAC current passes straight into C_int and the released columns load the ramp with only
+  about 3 pF, so the lag is set by (C_int + C_L)/gm. The fit window is two clocks.
+- When the 59 columns of the flat field cross together, the ramp dipped by 0.5 to 0.6 mV for about 1.5 clocks through the
+  preamps' kickback into C_in, and this set ramp_error in most mismatch samples (ramp bench, before the VBP filter grew to
+  20 pF). It stays inside the row.
+
 ### Earlier first cuts
 
 - Stage-2 switch charge moved the stage-2 gate by -6 mV, so the comparator read as tripped right after auto-zero. A
@@ -88,3 +106,28 @@ The tables come from `make tables` (build/tables/gmid_hv.csv).
 | comparator | stages 2 and 3, sg13_hv_nmos 1.4u/0.45u | gm/ID 11.6 at 5 uA, narrow for a small Miller load |
 | comparator | tail, sg13_hv_pmos 12u/2u | six copies of the column bias unit, 31 uA |
 | level_up | pull-downs, sg13_hv_nmos 8u/0.45u | sized at the split-supply crossing, about 22 uA/um at VGS 1.08 V |
+
+## Bench times
+
+Each bench runs on one thread. The times below are from a `.ci/run` of commit 5faa36b from a clean
+clone on 8 cores, where the benches ran side by side at `-j 8`, so one run is slower than on a quiet machine (the channel
+at tt took 10.5 minutes alone).
+
+| Bench | Runs in CI | Time of one run | CPU time in CI |
+|---|---|---|---|
+| channel | 3 corners | 13.8 to 14.1 min | 42 min |
+| ramp | 3 corners and 20 samples | 117 to 182 s | 55 min |
+| integrator_loop | 3 corners, 2 loads | 3 s | under 1 min |
+| comparator_offset | 30 samples at 2 levels, tt | 4 s | 4 min |
+| comparator_noise | 3 corners | 4 s | under 1 min |
+| comparator_delay | 3 corners, 3 temperatures | 28 s | 4 min |
+| comparator_az_loop | 3 corners | 1 s | under 1 min |
+| Total | | | 103 min of CPU |
+
+`.ci/run` took 14 minutes 16 seconds of wall time on 8 cores, of which the three channel corners, which run side by side,
+set about 14 minutes. On 2 cores the 103 CPU-minutes would take about 52 minutes, within the 120 minutes at which CI is
+stopped.
+
+The channel deck steps at most 5 ns with reltol 1e-4. The ramp bench steps at most 3 ns, because at 5 ns its ramp moved
+25.5 uV from a run at 0.5 ns, at the limit of 25 uV, and at 3 ns 18.2 uV.
+
