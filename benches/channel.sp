@@ -109,7 +109,7 @@ xpixl pixl pixel d1={dl1} d2={dl2} rout={10k/59} cline=59p
 * that a unit carries LSB * C_int / T. The unit current comes from the operating point of a trim copy of
 * ramp_dac at code 15, and C_int from the kit's MIM parameters for the 81.6 um square of ramp_gen (the ramp
 * bench's AC run measures the same 10.0009 pF at tt). The trim is in place before the first row, because
-* after a step of IREF the DAC reference takes about 5 us a time constant to settle.
+* after a step of IREF the DAC reference settles with a time constant of about 5 us.
 iirtrim 0 irtrim dc 0.98u
 rirtrim irtrim 0 1g
 vtrimtop trimtop 0 {vtop_ic}

@@ -125,9 +125,16 @@ at tt took 10.5 minutes alone).
 | Total | | | 103 min of CPU |
 
 `.ci/run` took 14 minutes 16 seconds of wall time on 8 cores, of which the three channel corners, which run side by side,
-set about 14 minutes. On 2 cores the 103 CPU-minutes would take about 52 minutes, within the 120 minutes at which CI is
+set about 14 minutes. A second `.ci/run` from a clean clone, of commit 94d6b07, took 16 minutes 55 seconds and 120
+CPU-minutes, while a 1 ns comparison run of the channel held one more core. On 2 cores the 103 CPU-minutes would take about 52 minutes, within the 120 minutes at which CI is
 stopped.
 
-The channel deck steps at most 5 ns with reltol 1e-4. The ramp bench steps at most 3 ns, because at 5 ns its ramp moved
+The channel deck steps at most 5 ns with reltol 1e-4. It was compared at tt with the same deck at 1 ns (plain ngspice runs
+of the signoff deck with the ramp and the five comparator outputs written out, outside CI; 15 and 24 minutes). Every trip
+time of both rows agreed within 0.1 ns, and the codes were the same. During both conversions the ramp agreed within 5 uV at
+every clock edge (5.8 uV at the 99.9th percentile of a 0.5 ns grid). In the release window of row 2, from clock 112 to 157,
+it agreed within 23.4 uV at the clock edges and 25.4 uV at worst, at the limit of 25 uV. The two runs differ by up to
+13 mV for about a nanosecond inside the fast switching kicks of the auto-zero edges (clocks 30, 89 and 112) and by 174 uV
+at one DAC edge of row 1, where the steps fall at different instants of the same edge; the settled ramp is the same. The ramp bench steps at most 3 ns, because at 5 ns its ramp moved
 25.5 uV from a run at 0.5 ns, at the limit of 25 uV, and at 3 ns 18.2 uV.
 
