@@ -65,11 +65,10 @@ module maarc_sequencer #(
     assign row_end    = running && row_clock == tail_last;
 
     // Counter: the level at the end of the present step, saturating at 4095
-    logic [3:0]  width;
+    // The registered DAC code is the width of the present step while the row converts or is in its tail.
     logic [12:0] sum;
     logic [11:0] counter;
-    assign width   = in_tail ? TAIL_WIDTH : (linear ? 4'd1 : fast_width(level));
-    assign sum     = {1'b0, level} + {9'd0, width};
+    assign sum     = {1'b0, level} + {9'd0, dac};
     assign counter = (converting || in_tail) ? (sum[12] ? 12'd4095 : sum[11:0]) : 12'd0;
 
     // Next state
