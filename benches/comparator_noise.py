@@ -3,14 +3,13 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from maarc.measure import noise  # noqa: E402
-from maarc.measure.common import MeasureError  # noqa: E402
+from maarc.measure.common import MeasureError, run, run_deck  # noqa: E402
 
 # stage 2 release (clock 122) to the end of the tail (clock 771), 40 ns clocks
 HOLD_S = (771 - 122) * 40e-9
@@ -82,23 +81,12 @@ print all
 """
 
 
-def fail(message):
-    print(f"error: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
 def simulate(name, deck):
-    pathlib.Path(f"{name}.sp").write_text(deck)
-    print(f"# running {name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    pathlib.Path(f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        fail(f"{name}: ngspice failed, see {name}.log")
+    log = run_deck(name, deck)
     if not re.search(r"^onoise_total\s*=", log, re.M):
-        fail(f"{name}: no noise summary in {name}.log")
+        raise MeasureError(f"{name}: no noise summary in {name}.log")
     if not pathlib.Path(f"{name}.raw").exists():
-        fail(f"{name}: no {name}.raw")
+        raise MeasureError(f"{name}: no {name}.raw")
 
 
 def main():
@@ -107,7 +95,7 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         vddd = float(os.environ["SIGNOFF_VDDD"])
     except (KeyError, ValueError) as error:
-        fail(f"environment: {error}")
+        raise MeasureError(f"environment: {error}") from None
     os.chdir(folder)
     front = FRONT.format(header=header, netlist=netlist, vdd=vdd, vddd=vddd)
 
@@ -121,11 +109,8 @@ def main():
         arguments += ["--stage2", fragment]
     for fragment in ("xbias.xr", "xdut.xsp", "xdut.xsm", "xdut.xsz"):
         arguments += ["--expect", fragment]
-    try:
-        return noise.main(arguments)
-    except MeasureError as error:
-        fail(str(error))
+    return noise.main(arguments)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    run(main)

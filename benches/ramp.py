@@ -4,9 +4,7 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
-import time
 from collections import Counter
 from pathlib import Path
 
@@ -15,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from maarc import pattern  # noqa: E402
 from maarc.measure import ramp_error  # noqa: E402
-from maarc.measure.common import MeasureError  # noqa: E402
+from maarc.measure.common import MeasureError, run, run_deck  # noqa: E402
 
 PERIOD = ramp_error.PERIOD_S
 LSB = ramp_error.LSB_V
@@ -156,11 +154,6 @@ print fall correction trim
 """
 
 
-def fail(message):
-    print(f"error: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
 def code_of_clock(clock, widths):
     """DAC code during a row clock: the width of the present step, 0 outside the conversion."""
     step = clock - FIRST_CLOCK
@@ -257,26 +250,10 @@ def deck(env, step, reltol):
         dc_passes=passes, step=step, stop=f"{END_CLOCK * PERIOD:.6g}")
 
 
-def simulate(text):
-    Path("ramp.sp").write_text(text)
-    print("# running ngspice on ramp.sp", flush=True)
-    begin = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "ramp.sp"], capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    Path("ramp.log").write_text(log)
-    print(f"# ngspice took {time.monotonic() - begin:.1f} s", flush=True)
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode}, see ramp.log")
-    for bad in (r"^\s*error", r"timestep too small", r"simulation\(s\) aborted", r"no convergence"):
-        if re.search(bad, log, re.I | re.M):
-            fail(f"ngspice reported '{bad}', see ramp.log")
-    return log
-
-
 def last_value(log, name):
     found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
     if not found:
-        fail(f"ramp.log has no {name}")
+        raise MeasureError(f"ramp.log has no {name}")
     return float(found[-1])
 
 
@@ -284,7 +261,7 @@ def dac_currents(log):
     """DAC current by code from the last idac table of the DC run."""
     tables = re.findall(r"^Index\s+idac\s*\n-+\n((?:\d+\s+\S+\s*\n)+)", log, re.M)
     if not tables:
-        fail("ramp.log has no idac table")
+        raise MeasureError("ramp.log has no idac table")
     return [float(line.split()[1]) for line in tables[-1].strip().splitlines()]
 
 
@@ -297,19 +274,20 @@ def main():
     env = os.environ
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_DIR"):
         if name not in env:
-            fail(f"{name} is not set")
+            raise MeasureError(f"{name} is not set")
     os.chdir(env["SIGNOFF_DIR"])
     print(f"# corner {env.get('SIGNOFF_CORNER')}, {env['SIGNOFF_VDD']} V, {env.get('SIGNOFF_TEMP')} C, "
           f"seed {env.get('SIGNOFF_SEED')}, step {args.step}, reltol {args.reltol or 'default'}", flush=True)
 
-    log = simulate(deck(env, args.step, args.reltol))
+    errors = (r"^\s*error", r"timestep too small", r"simulation\(s\) aborted", r"no convergence")
+    log = run_deck("ramp", deck(env, args.step, args.reltol), errors)
 
     # trim and DAC figures from the DC run
     trim = last_value(log, "trim")
     cint = last_value(log, "cint")
     correction = last_value(log, "correction")
     if abs(correction - 1) > 1e-5:
-        fail(f"the last DC pass still corrects the trim by {correction:.7f}")
+        raise MeasureError(f"the last DC pass still corrects the trim by {correction:.7f}")
     times = [float(value) for value in re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)]
     if len(times) == 2:
         print(f"# DC run {times[0]:.1f} s, transient {times[1] - times[0]:.1f} s")
@@ -325,11 +303,8 @@ def main():
     print(f"unit_error_pct = {100 * groups[0]:.4f}")
 
     # ramp against the ideal pattern
-    try:
-        return ramp_error.main(["ramp.txt", "--tail", str(TAIL), "--first-clock", str(FIRST_CLOCK)])
-    except MeasureError as error:
-        fail(str(error))
+    return ramp_error.main(["ramp.txt", "--tail", str(TAIL), "--first-clock", str(FIRST_CLOCK)])
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    run(main)

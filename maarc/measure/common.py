@@ -1,7 +1,11 @@
-"""Reading of ngspice wrdata files."""
+"""Running ngspice decks and reading their files."""
 
 import math
+import pathlib
+import re
+import subprocess
 import sys
+import time
 
 
 class MeasureError(Exception):
@@ -39,3 +43,21 @@ def run(main):
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def run_deck(name, text, errors=(r"^\s*error",)):
+    """Run NAME.sp in the present folder with ngspice, keep NAME.log, and fail on any of the error patterns."""
+    pathlib.Path(f"{name}.sp").write_text(text)
+    print(f"# running ngspice on {name}.sp", flush=True)
+    begin = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    pathlib.Path(f"{name}.log").write_text(log)
+    print(f"# ngspice took {time.monotonic() - begin:.1f} s", flush=True)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}, see {name}.log")
+    for pattern in errors:
+        if re.search(pattern, log, re.I | re.M):
+            raise MeasureError(f"ngspice reported '{pattern}', see {name}.log")
+    return log
+
