@@ -3,13 +3,15 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 JOBS ?= $(shell nproc)
+# the drawn blocks' configurations run beside the main one, on two cores each
+SMALL_JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL := rtl/maarc_sequencer.sv rtl/maarc_column_latch.sv rtl/maarc_cosim.sv
 
-.PHONY: all rtl tables channel test signoff pending clean
+.PHONY: all rtl layout images tables channel crossings test signoff pending clean
 
-all: rtl
+all: rtl layout
 
 # Icarus image for the channel bench's d_cosim
 rtl: build/rtl/maarc_cosim.vvp
@@ -18,23 +20,43 @@ build/rtl/maarc_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ -s maarc_cosim $(RTL)
 
+# drawn ramp core and comparator: GDS in build/layout
+layout:
+	$(PYTHON) layout/ramp_core.py
+	$(PYTHON) layout/comparator.py
+
+# the PNGs in doc/img, from the same scripts
+images:
+	$(PYTHON) layout/ramp_core.py --png
+	$(PYTHON) layout/comparator.py --image
+
+# each block's shortest bench at the crossing corners, outside CI (CROSSINGS=--channel adds the channel)
+crossings: rtl layout
+	$(PYTHON) benches/crossings.py $(CROSSINGS)
+
 # gm/ID and delay tables from the kit
 tables:
 	$(PYTHON) -m maarc.sizing.gmid
 	$(PYTHON) -m maarc.sizing.delay
 
 # the channel at typical: the ten codes, their ideal levels and the code error in steps
-channel: rtl
+channel: rtl layout
 	signoff sim signoff/maarc.toml channel --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run -j $(JOBS) $$config || exit 1; \
-	done
+signoff: rtl layout
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		jobs=$(SMALL_JOBS); [ $$name = maarc ] && jobs=$(JOBS); \
+		echo "== signoff run -j $$jobs $$config, log in build/logs/signoff-$$name.log"; \
+		signoff run -j $$jobs $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/signoff-$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

@@ -1,5 +1,6 @@
 MAARC channel bench: two -6 dB rows, five transistor columns and a flat field
 .include $ROOT/cells/ramp_gen.spice
+.include $ROOT/cells/comparator.spice
 .include $ROOT/cells/channel.spice
 
 * released comparator gates float at DC, so a 1 TOhm shunt gives the operating point a path

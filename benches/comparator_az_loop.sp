@@ -25,9 +25,6 @@ vinj D2S D2 dc 0 ac 1
 iinj 0 D2 dc 0 ac 0
 xload TRIP_N OUT VDDD 0 sg13g2_inv_1
 
-* unpowered instance, only so that the comparator cell file is supplied
-xcell 0 0 0 0 0 0 0 0 0 0 0 comparator
-
 .control
 save v(D2) v(D2S) i(vinj)
 

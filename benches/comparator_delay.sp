@@ -1,4 +1,5 @@
 MAARC comparator delay at 244 uV overdrive
+.include $ROOT/cells/comparator.spice
 
 * supplies and bias
 vdda VDDA 0 {vdd}

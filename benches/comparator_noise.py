@@ -104,12 +104,41 @@ def main():
     simulate("noise_compare", COMPARE.format(front=front))
 
     # window, breakdown and figure
+    stage2, switches = roles(pathlib.Path(netlist).read_text())
     arguments = ["--stored", "noise_stored.raw", "--compare", "noise_compare.raw", "--hold", f"{HOLD_S:.6e}"]
-    for fragment in ("xdut.xst2", "xdut.xsz", "xdut.xmdum", "xdut.xmaz"):
+    for fragment in stage2:
         arguments += ["--stage2", fragment]
-    for fragment in ("xbias.xr", "xdut.xsp", "xdut.xsm", "xdut.xsz"):
+    for fragment in ["xbias.xr"] + switches:
         arguments += ["--expect", fragment]
     return noise.main(arguments)
+
+
+def roles(text):
+    """Stage 2 loop devices and the three switches of comparator_core, as noise path fragments.
+
+    The schematic names its blocks. An extracted core is flat with numbered devices, so they are told
+    apart by their nets: the input switches are gated by AZ_IN and the stage 2 switch joins D2S, and the
+    stage 2 loop is every device with a terminal on G2, D2S or AZOB, or a drain or source on D2.
+    """
+    match = re.search(r"^\.subckt\s+comparator_core\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise MeasureError("the netlist holds no comparator_core")
+    devices = [line.split() for line in match.group(1).splitlines() if line[:1] in ("x", "X")]
+    if any(words[0].lower() == "xsp" for words in devices):
+        return ["xdut.xst2", "xdut.xsz", "xdut.xmdum", "xdut.xmaz"], ["xdut.xsp", "xdut.xsm", "xdut.xsz"]
+    stage2, switches = [], []
+    for words in devices:
+        if len(words) < 6 or not words[5].startswith("sg13_hv_"):
+            continue
+        drain, gate, source = (net.lower() for net in words[1:4])
+        fragment = f"xdut.{words[0].lower()}."
+        if gate == "az_in" or "d2s" in (drain, source):
+            switches.append(fragment)
+        if {"g2", "d2s", "azob"} & {drain, gate, source} or "d2" in (drain, source):
+            stage2.append(fragment)
+    if len(switches) < 3:
+        raise MeasureError(f"found {len(switches)} of the three switches in the extracted comparator_core")
+    return stage2, switches
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 MAARC comparator offset after auto-zero
+.include $ROOT/cells/comparator.spice
 
 .param dv=0.05
 .param top=1.8 span=5m

@@ -1,4 +1,5 @@
 MAARC integrator loop gain at the conversion and auto-zero loads
+.include $ROOT/cells/comparator.spice
 
 * Released comparator gates float at DC, so a 1 TOhm shunt gives the operating point a path.
 .option rshunt=1e12

@@ -38,6 +38,7 @@ MAARC ramp bench, DC trim and -6 dB ramp
 .include {header}
 .include {netlist}
 .include {root}/cells/ramp_gen.spice
+.include {root}/cells/comparator.spice
 {options}
 
 * supplies

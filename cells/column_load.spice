@@ -27,7 +27,8 @@ xm5 X X VSSA VSSA sg13_hv_nmos w=20.65u l=3u ng=59
 xcc X G2 cap_cmim w=88.33u l=88.33u
 xm2p D2 VBP VDDA VDDA sg13_hv_pmos w=118u l=2u ng=59
 xm2n D2 G2 VSSA VSSA sg13_hv_nmos w=82.6u l=0.45u ng=59
-xsz G2 AZ_OUT D2 VSSA sg13_hv_nmos w=35.4u l=0.45u ng=59
+* stage 2 switches, 59 x 1.2u/0.45u; the comparator's charge dummies are left out
+xsz G2 AZ_OUT D2 VSSA sg13_hv_nmos w=70.8u l=0.45u ng=59
 
 * line wires across 59 columns, and the MIM bottom plates on the ramp side
 xwr RAMP VSSA cparasitic c=1p

@@ -141,11 +141,51 @@ xu15e u15sw vbc u15top VDDA sg13_hv_pmos w=3u l=2u
 xu15f dump VSSA u15sw VDDA sg13_hv_pmos w=0.3u l=0.45u
 xu15g OUT VDDA u15sw VDDA sg13_hv_pmos w=0.3u l=0.45u
 
-* edge dummies, off
+* edge dummies, off, one for each device of the ring drawn around the array
 xdum0 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
 xdum1 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
 xdum2 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
 xdum3 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum4 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum5 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum6 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum7 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum8 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum9 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum10 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum11 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum12 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum13 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum14 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum15 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum16 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum17 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum18 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum19 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum20 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum21 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum22 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum23 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum24 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum25 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum26 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum27 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum28 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum29 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum30 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum31 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum32 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum33 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum34 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum35 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum36 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum37 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum38 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum39 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum40 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum41 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum42 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
+xdum43 VDDA VDDA VDDA VDDA sg13_hv_pmos w=3u l=20u
 
 * dump buffer
 * a follower of VTOP holds the dump node within tens of mV of OUT, so a unit

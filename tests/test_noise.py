@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import pathlib
 import re
@@ -7,7 +8,7 @@ import sys
 import pytest
 
 from maarc.measure.common import MeasureError
-from maarc.measure.noise import band_power, device_of, main, read_raw, sources, window
+from maarc.measure.noise import band_power, device_of, main, matches, read_raw, sources, window
 
 EULER = 0.5772156649015329
 HOLD = 1e-6
@@ -106,6 +107,14 @@ def test_device_paths():
     assert device_of("onoise_n.xbias.xr1.nr1_body thermal noise") == "xbias.xr1"
     assert device_of("onoise_r.xdut.xcc.r1_thermal") == "xdut.xcc"
     assert device_of("onoise_rpix_thermal") == "rpix_thermal"
+
+
+def test_fragments_with_a_dot_end_a_segment():
+    assert matches("xdut.x1", "xdut.x1.")
+    assert not matches("xdut.x16", "xdut.x1.")
+    assert matches("xdut.x16", "xdut.x1")
+    assert matches("xdut.xsp.xm", "xdut.xsp")
+    assert matches("xbias.xrt1", "xbias.xr")
 
 
 def test_device_totals_are_left_out():
@@ -217,3 +226,45 @@ def test_missing_and_garbled_files_fail(tmp_path):
     assert result.returncode != 0
     assert result.stderr.startswith("error: ")
     assert "noise_uv" not in result.stdout
+
+
+def load_bench():
+    path = pathlib.Path(__file__).resolve().parents[1] / "benches" / "comparator_noise.py"
+    spec = importlib.util.spec_from_file_location("comparator_noise", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+EXTRACTED = """\
+.subckt comparator_core VDDA VSSA VDDD VSSD INP INM VCM VBP AZ_IN AZ_OUT OUT D2 D2S GP GM G2
+X1 azob AZ_OUT VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u
+X2 GP AZ_IN VCM VSSA sg13_hv_nmos w=0.6u l=0.45u
+X3 VCM AZ_IN GM VSSA sg13_hv_nmos w=0.6u l=0.45u
+X10 D2S AZ_OUT G2 VSSA sg13_hv_nmos w=1.2u l=0.45u
+X11 D2 G2 VSSA VSSA sg13_hv_nmos w=1.4u l=0.45u
+X12 d3 D2 VSSA VSSA sg13_hv_nmos w=1.4u l=0.45u
+X13 x GP xpre_tail VDDA sg13_hv_pmos w=2u l=0.5u
+C1 x G2 10f
+.ends
+"""
+
+
+def test_extracted_core_roles_come_from_nets():
+    stage2, switches = load_bench().roles(EXTRACTED)
+    assert sorted(switches) == ["xdut.x10.", "xdut.x2.", "xdut.x3."]
+    assert sorted(stage2) == ["xdut.x1.", "xdut.x10.", "xdut.x11."]
+
+
+def test_schematic_core_keeps_its_block_names():
+    text = "\n.subckt comparator_core A B\nxsp GP VCM AZ_IN VSSA comparator_switch\n.ends comparator_core\n"
+    stage2, switches = load_bench().roles(text)
+    assert "xdut.xsp" in switches and "xdut.xst2" in stage2
+
+
+def test_core_without_switches_or_subcircuit_fails():
+    bench = load_bench()
+    with pytest.raises(MeasureError):
+        bench.roles(".subckt other A\n.ends\n")
+    with pytest.raises(MeasureError):
+        bench.roles(EXTRACTED.replace("AZ_IN", "AZ_OUT"))

@@ -178,11 +178,16 @@ class Spectrum:
             raise MeasureError(f"{self.path}: sources add to {parts:.3e}, total is {total:.3e}")
 
 
+def matches(device, fragment):
+    """A fragment that ends with a dot must end a path segment, so xdut.x1. finds xdut.x1 and not xdut.x16."""
+    return fragment in device + "."
+
+
 def part(spectrum, hold, prefixes):
     """Input-referred rms of the sources whose path contains one of the prefixes."""
     chosen = []
     for device, densities in spectrum.sources.items():
-        if any(prefix in device for prefix in prefixes):
+        if any(matches(device, prefix) for prefix in prefixes):
             chosen += densities
     return spectrum.referred(hold, chosen) if chosen else 0.0
 
@@ -208,7 +213,7 @@ def main(argv=None):
 
         # every expected source must be present and make some noise
         for fragment in args.expect:
-            matched = [values for device, values in spectrum.sources.items() if fragment in device]
+            matched = [values for device, values in spectrum.sources.items() if matches(device, fragment)]
             if not any(value > 0 for values in matched for density in values for value in density):
                 raise MeasureError(f"{path}: no noise from {fragment}")
             print(f"#   {fragment}: {len(matched)} sources in the breakdown")

@@ -1,0 +1,399 @@
+#!/usr/bin/env python3
+# Ramp core layout
+
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+import pcells
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "layout"
+
+ACTIV, POLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
+TEXT = {3: (30, 25), 4: (50, 25)}
+
+GAP = 1.0
+PITCH = 0.6
+TRACK = 0.3
+STUB = 0.2
+CUT = 0.19
+
+def parse_si(text):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text) * 1e6
+
+
+def read_schematic(name):
+    text = (ROOT / "cells" / f"{name}.spice").read_text()
+    ports = re.search(rf"^\.subckt {name} (.*)$", text, re.M).group(1).split()
+    devices = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("x") or not words[5].startswith("sg13_hv_"):
+            continue
+        values = dict(word.split("=") for word in words[6:])
+        devices[words[0]] = {"d": words[1], "g": words[2], "s": words[3],
+                             "kind": "pmosHV" if "pmos" in words[5] else "nmosHV",
+                             "w": parse_si(values["w"]), "l": parse_si(values["l"]),
+                             "ng": int(values.get("ng", 1))}
+    return ports, devices
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def cut(cell, level, x, y):
+    half = CUT / 2
+    box(cell, VIA[level], x - half, y - half, x + half, y + half)
+
+
+def contacts(cell, x0, y0, x1, y1):
+    columns = max(1, int((x1 - x0 - 0.16) / 0.36) + 1)
+    rows = max(1, int((y1 - y0 - 0.16) / 0.36) + 1)
+    left = (x0 + x1) / 2 - (columns - 1) * 0.18 - 0.08
+    bottom = (y0 + y1) / 2 - (rows - 1) * 0.18 - 0.08
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + 0.36 * column, bottom + 0.36 * row
+            box(cell, CONT, x, y, x + 0.16, y + 0.16)
+
+
+class Item:
+    """A device or tap in a row, with its terminals as (x, y, net, up)."""
+
+    def __init__(self, width, height, terminals):
+        self.width, self.height, self.terminals = width, height, terminals
+        self.x = self.at = 0.0
+
+
+def device_item(library, spec, net, flip=False, down=()):
+    cell = library[spec["cell"]]
+    strips = sorted(cell.get_polygons(layer=METAL[1][0], datatype=0), key=lambda p: p.bounding_box()[0][0])
+    gates = sorted(cell.get_polygons(layer=POLY[0], datatype=0), key=lambda p: p.bounding_box()[0][0])
+    w = spec["w"] / spec["ng"]
+    terminals = []
+    for index, strip in enumerate(strips):
+        (x0, _), (x1, _) = strip.bounding_box()
+        role = "s" if (index % 2 == 0) != flip else "d"
+        up = role not in down
+        terminals.append(((x0 + x1) / 2, w - 0.15 if up else 0.15, net[role], up))
+    middle = gates[len(gates) // 2].bounding_box()
+    terminals.append(((middle[0][0] + middle[1][0]) / 2, w + 0.33, net["g"], True))
+    item = Item(strips[-1].bounding_box()[1][0] + 0.07, w + 0.5, terminals)
+    item.cell, item.gates, item.w = cell, [g.bounding_box() for g in gates], w
+    return item
+
+
+def tap_item(height, net, up=True):
+    item = Item(1.0, height, [(0.5, height / 2, net, up)])
+    item.cell = None
+    return item
+
+
+def draw_item(top, item, x, y, well):
+    if item.cell is None:
+        box(top, ACTIV, x, y, x + item.width, y + item.height)
+        contacts(top, x + 0.07, y + 0.07, x + item.width - 0.07, y + item.height - 0.07)
+        box(top, METAL[1], x + 0.05, y + 0.05, x + item.width - 0.05, y + item.height - 0.05)
+        if well == "n":
+            box(top, PSD, x - 0.18, y - 0.18, x + item.width + 0.18, y + item.height + 0.18)
+    else:
+        top.add(gdstk.Reference(item.cell, (x, y)))
+
+        # gate strap above the fingers
+        x0, x1 = item.gates[0][0][0], item.gates[-1][1][0]
+        w = item.w
+        box(top, POLY, x + x0, y + w + 0.1, x + x1, y + w + 0.5)
+        for (g0, _), (g1, _) in item.gates:
+            middle = x + (g0 + g1) / 2
+            box(top, CONT, middle - 0.08, y + w + 0.25, middle + 0.08, y + w + 0.41)
+        box(top, METAL[1], x + x0, y + w + 0.2, x + x1, y + w + 0.46)
+
+    # landing pads for the stubs
+    # source and drain pads reach downwards, clear of the gate strap, to meet the Metal1 area rule on narrow devices
+    for index, (tx, ty, _, _) in enumerate(item.terminals):
+        strip = item.cell is not None and index < len(item.terminals) - 1
+        box(top, METAL[1], x + tx - 0.105, y + ty + 0.145 - (0.48 if strip else 0.29), x + tx + 0.105, y + ty + 0.145)
+        cut(top, 1, x + tx, y + ty)
+
+
+def pack(intervals, first=()):
+    """Left-edge packing of (start, end, net) into tracks, nets of first on their own tracks below: {net: track index}."""
+    ends, track_of = [], {}
+    for net in first:
+        if net in {name for _, _, name in intervals}:
+            track_of[net] = len(ends)
+            ends.append(float("inf"))
+    for start, end, net in sorted(item for item in intervals if item[2] not in track_of):
+        for index, last in enumerate(ends):
+            if last + 0.8 < start:
+                ends[index] = end
+                track_of[net] = index
+                break
+        else:
+            track_of[net] = len(ends)
+            ends.append(end)
+    return track_of, len(ends)
+
+
+def build(name, rows, first=(), quiet=(), last=()):
+    ports, _ = read_schematic(name)
+    top = gdstk.Cell(name)
+
+    # place the rows from the left edge
+    for well, items in rows:
+        x = 0.0
+        for item in items:
+            item.x = max(x, item.at)
+            x = item.x + item.width + GAP
+    right = max(item.x + item.width for _, items in rows for item in items)
+
+    # stubs into the channel below (index r) or above (index r + 1) each row
+    stubs = {channel: [] for channel in range(len(rows) + 1)}
+    for index, (well, items) in enumerate(rows):
+        for item in items:
+            for tx, ty, net, up in item.terminals:
+                stubs[index + 1 if up else index].append((item.x + tx, net, up, index, ty))
+    channels_of = {}
+    for channel, found in stubs.items():
+        for _, net, _, _, _ in found:
+            channels_of.setdefault(net, set()).add(channel)
+    spined = sorted((net for net, found in channels_of.items() if len(found) > 1), key=lambda net: (net in last, last.index(net) if net in last else net))
+    spine_x = {net: right + 2.0 + 1.0 * index for index, net in enumerate(spined)}
+
+    # tracks in each channel
+    tracks = {}
+    for channel, found in stubs.items():
+        span = {}
+        for x, net, _, _, _ in found:
+            low, high = span.get(net, (x, x))
+            span[net] = (min(low, x), max(high, x, spine_x.get(net, x), min(low, x) + 0.7))
+        if span:
+            left, right_end = min(low for low, _ in span.values()), max(high for _, high in span.values())
+            span.update({net: (left, right_end) for net in quiet if net in span})
+        tracks[channel] = pack([(low, high, net) for net, (low, high) in span.items()], first) + (span,)
+
+    # check that stubs of two nets never meet, and that stubs of one net are apart or aligned
+    for channel, found in stubs.items():
+        track_of = tracks[channel][0]
+        for x, net, up, _, _ in found:
+            for x2, net2, up2, _, _ in found:
+                if net == net2 and 1e-6 < abs(x - x2) < STUB + 0.21:
+                    sys.exit(f"{name}: stubs of {net} nearly meet at x = {x:.2f} in channel {channel}")
+                if net != net2 and abs(x - x2) < STUB + 0.21 and (up == up2 or
+                                                                 (up and track_of[net] >= track_of[net2]) or
+                                                                 (up2 and track_of[net2] >= track_of[net])):
+                    sys.exit(f"{name}: stubs of {net} and {net2} meet at x = {x:.2f} in channel {channel}")
+
+    # stack the channels and rows
+    row_y, channel_y, y = [], [], 0.0
+    for index in range(len(rows) + 1):
+        count = tracks[index][1]
+        between = index > 0 and index < len(rows) and rows[index - 1][0] != rows[index][0]
+        height = max(3.0 if between else 1.4, 1.0 + count * PITCH)
+        channel_y.append(y + (height - count * PITCH) / 2 + PITCH / 2)
+        y += height
+        if index < len(rows):
+            row_y.append(y)
+            y += max(item.height for item in rows[index][1])
+
+    # devices, taps and their stubs
+    for index, (well, items) in enumerate(rows):
+        for item in items:
+            draw_item(top, item, item.x, row_y[index], well)
+    for channel, found in stubs.items():
+        track_of = tracks[channel][0]
+        for x, net, up, row, ty in found:
+            ty += row_y[row]
+            track = channel_y[channel] + PITCH * track_of[net]
+            low, high = sorted((ty, track))
+            box(top, METAL[2], x - STUB / 2, low - 0.145, x + STUB / 2, high + 0.145)
+            cut(top, 2, x, track)
+
+    # tracks, spines and their cuts
+    spans = {}
+    for channel, (track_of, _, span) in tracks.items():
+        for net, (low, high) in span.items():
+            ty = channel_y[channel] + PITCH * track_of[net]
+            box(top, METAL[3], low - 0.15, ty - TRACK / 2, high + 0.15, ty + TRACK / 2)
+            spans.setdefault(net, []).append((ty, low, high))
+            if net in spine_x:
+                cut(top, 3, spine_x[net], ty)
+    for net, x in spine_x.items():
+        ys = [ty for ty, _, _ in spans[net]]
+        box(top, METAL[4], x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
+
+    # wells and thick oxide
+    tops = [row_y[index] + max(item.height for item in items) for index, (_, items) in enumerate(rows)]
+    for run in runs(rows, "p"):
+        width = max(rows[index][1][-1].x + rows[index][1][-1].width for index in run)
+        box(top, NWELL, -0.7, row_y[run[0]] - 0.7, width + 0.7, tops[run[-1]] + 0.7)
+    box(top, TGO, -0.9, row_y[0] - 0.9, right + 0.9, tops[-1] + 0.9)
+
+    # port labels on the spine, else on the track
+    for port in ports:
+        if port in spine_x:
+            ty = spans[port][0][0]
+            top.add(gdstk.Label(port, (spine_x[port], ty), layer=TEXT[4][0], texttype=TEXT[4][1]))
+        elif port in spans:
+            ty, low, _ = spans[port][0]
+            top.add(gdstk.Label(port, (low, ty), layer=TEXT[3][0], texttype=TEXT[3][1]))
+        else:
+            sys.exit(f"{name}: port {port} is not drawn")
+
+    out = gdstk.Library(name, unit=1e-6, precision=5e-9)
+    out.add(top, *top.dependencies(True))
+    out.write_gds(OUT / f"{name}.gds")
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{name}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(spine_x)} spines, "
+          f"{sum(t[1] for t in tracks.values())} tracks")
+
+
+def runs(rows, well):
+    """Indices of consecutive rows of one well type."""
+    found, current = [], []
+    for index, (kind, _) in enumerate(rows):
+        if kind == well:
+            current.append(index)
+        elif current:
+            found.append(current)
+            current = []
+    if current:
+        found.append(current)
+    return found
+
+
+def cell_name(kind, w, l, ng):
+    return f"{kind}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
+
+
+def make_cells(wanted):
+    """Draw every distinct device once with the kit's PCells and read them back."""
+    gds = OUT / "ramp_devices.gds"
+    pcells.draw([[cell_name(*key), key[0], {"w": f"{key[1]:g}u", "l": f"{key[2]:g}u", "ng": str(key[3])}]
+                 for key in sorted(wanted)], gds)
+    return {cell.name: cell for cell in gdstk.read_gds(gds).cells}
+
+
+def resolve(name, plan):
+    """Turn a plan of ("tap" | instance name, options) rows into rows of items."""
+    _, devices = read_schematic(name)
+    wanted = set()
+    for _, entries in plan:
+        for entry, options in entries:
+            if entry != "tap":
+                spec = devices[entry]
+                parts = options.get("parts", 1)
+                wanted.add((spec["kind"], spec["w"] / parts, spec["l"], options.get("ng", spec["ng"])))
+    library = make_cells(wanted)
+    rows = []
+    for well, entries in plan:
+        items = []
+        height = max((devices[e]["w"] / o.get("parts", 1) / o.get("ng", devices[e]["ng"])
+                      for e, o in entries if e != "tap"), default=1.0)
+        for entry, options in entries:
+            if entry == "tap":
+                items.append(tap_item(min(max(height, 1.0), 3.0), "VDDA" if well == "p" else "VSSA",
+                                      not options.get("down")))
+                items[-1].at = options.get("at", 0.0)
+                continue
+            spec = devices[entry]
+            parts = options.get("parts", 1)
+            ng = options.get("ng", spec["ng"])
+            key = (spec["kind"], spec["w"] / parts, spec["l"], ng)
+            items.append(device_item(library, {"cell": cell_name(*key), "w": key[1], "ng": ng},
+                                     spec, options.get("flip", False), options.get("down", ())))
+            items[-1].at = options.get("at", 0.0)
+        rows.append((well, items))
+    return rows
+
+
+def ota_plan():
+    tap = ("tap", {})
+    half = {"parts": 2, "ng": 2}
+    fold = {"ng": 2}
+    return [
+        ("n", [tap, ("xn1", {"parts": 2}), ("xn2", {"parts": 2}), ("xn2", {"parts": 2}), ("xn1", {"parts": 2}), tap,
+               ("xntail", {"ng": 4}), tap]),
+        ("n", [tap, ("xn7", half), ("xn8", half), ("xn8", half), ("xn7", half), tap,
+               ("xn9", fold), ("xn10", fold), tap, ("xnnb", {}), ("xnpc", {}), ("xnncas", {}), tap]),
+        ("p", [tap, ("xp3", half), ("xp4", half), ("xp4", half), ("xp3", half), tap, ("xp5", fold), ("xp6", fold), tap]),
+        ("p", [tap, ("xpbias", fold), ("xpnb", fold), ("xpnc", fold), ("xppcas", {}), tap]),
+    ]
+
+
+# unit placement in the 4 x 4 array, rows from the bottom
+# B2 on the corners, B3 on the edges, B1 on one diagonal of the centre and B0 with unit 15 on the other
+UNITS = [[3, 7, 8, 4],
+         [9, 0, 1, 10],
+         [11, 2, 15, 12],
+         [5, 13, 14, 6]]
+
+
+# OUT lies next to the switches with full-width supply tracks between it, dump and the bit lines,
+# because a bit line coupling more than its complement leaves charge on the integrator at every code change
+DAC_TRACKS = {"first": ("OUT", "VDDA", "dump", "VSSA"), "quiet": ("VDDA", "VSSA"), "last": ("VDDA", "dump", "VSSA")}
+
+
+def dac_plan():
+    tap = ("tap", {})
+    dummy = ("xdum0", {})
+    plan = [("n", [tap, ("xnref", {}), ("xnmir", {}), tap, ("xnbias", {}), ("xntail0", {}), tap,
+                   ("xntail1", {}), ("xntail2", {}), tap, ("xntail3", {}), ("xnb1", {}), ("xnb2", {}), tap])]
+
+    # reference stack, in four parallel parts a row with well ties between for the latch-up distance
+    # alternate rows are flipped, so that each series node meets in one column
+    for index in range(4):
+        part = (f"xpref{index}", {"parts": 4, "ng": 1, "flip": index % 2 == 1, "down": ("s",) if index else ()})
+        plan.append(("p", [tap, part] * 4 + [tap]))
+    plan.append(("p", [tap, ("xprefc", {"ng": 4, "down": ("s",)}), ("xpbias", {}), ("xpb1", {}), ("xpb2", {}), tap]))
+
+    # unit array in a ring of dummies, with a column of well ties between every two columns
+    edge = [tap] + [dummy, tap] * 6
+    plan.append(("p", edge))
+    for units in UNITS:
+        for index, part in enumerate("abcd"):
+            entries = [(f"xu{unit}{part}", {"flip": index % 2 == 1, "down": ("s",) if index else ()})
+                       for unit in units]
+            plan.append(("p", [tap, dummy, tap] + [entry for e in entries for entry in (e, tap)] + [dummy, tap]))
+    plan.append(("p", edge))
+
+    # cascodes, then the steering switches above them
+    slot = 7.0
+    cascodes = [entry for unit in range(16) for entry in (
+        (f"xu{unit}e", {"at": 2.0 + slot * unit}), ("tap", {"at": 5.7 + slot * unit}))]
+    plan.append(("p", [tap] + cascodes))
+
+    # each switch source sits straight above its cascode drain, so the switch node stays a short stub
+    # the switch row's well ties route downwards, clear of the switch sources
+    switches = [entry for unit in range(16) for entry in (
+        (f"xu{unit}f", {"down": ("s", "d"), "at": 2.0 + slot * unit + 2.38}),
+        (f"xu{unit}g", {"down": ("s",), "at": 2.0 + slot * unit + 4.51}),
+        ("tap", {"down": True, "at": 9.25 + slot * unit}))]
+    plan.append(("p", [tap] + switches))
+    return plan
+
+
+def snapshot(name):
+    png = ROOT / "doc" / "img" / f"{name}.png"
+    pcells.image(OUT / f"{name}.gds", png, 900)
+    print(f"{name}: wrote doc/img/{name}.png")
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    for name, plan, tracks in (("ramp_ota", ota_plan, {}), ("ramp_dac", dac_plan, DAC_TRACKS)):
+        print(f"{name}: drawing devices")
+        build(name, resolve(name, plan()), **tracks)
+        if "--png" in sys.argv:
+            snapshot(name)
+
+
+if __name__ == "__main__":
+    main()

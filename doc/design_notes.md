@@ -1,7 +1,8 @@
 # MAARC design notes
 
 These notes keep each failure met while designing, with its cause and fix, the gm/ID choices of each block and the time
-each bench takes. A figure names the run that made it. Every figure here is from the schematic; nothing is drawn yet.
+each bench takes. A figure names the run that made it and says whether it comes from the schematic or an extracted
+layout. Figures before the layout sections are from the schematic.
 
 ## Design failures
 
@@ -41,6 +42,15 @@ each bench takes. A figure names the run that made it. Every figure here is from
 - When the flat field of row 1 tripped at code 50, 59 stage-2 loads kicked VBP by 1.9 mV through their gate-drain
   capacitance, and column 0 at 50.9 LSB tripped half a clock early. The VBP filter capacitor grew from 2 pF to 20 pF.
 
+- With the ramp core extracted and the stage-2 switch at 1.2 um, column 0 of row 1 (50.9 LSB) and column 1 of row 2
+  (4.9 LSB) read 0.9 of a step low at ff_hot (`signoff run signoff/maarc.toml`, 03:27 UTC). Both trip 26 to 27 ns
+  earlier than at tt, against 7 to 8 ns earlier for the columns higher up the ramp, and a level at 0.9 of a step has
+  0.4 of a clock of margin. Both sit where a step is one LSB and lasts one clock (6.1 uV/ns), so 0.1 mV of offset moves a
+  trip by 16 ns. The comparator has a systematic offset of +0.13 mV at ff_hot and dv 0.05 V (every one of 30 samples
+  between +0.065 and +0.21 mV, `signoff sim signoff/maarc.toml comparator_offset --corner ff_hot --samples 30`), about
+  20 ns at that slope, from the stage-2 switch and its dummy, whose charge balance follows the corner. The figure meets
+  channel_corners (2 steps) and is left open with the extracted delay below.
+
 ### Comparator
 
 - The noise bench stopped before a figure: its cell list lacked the kit inverter and it looked for a per-device summary
@@ -77,6 +87,84 @@ each bench takes. A figure names the run that made it. Every figure here is from
   preamps' kickback into C_in, and this set ramp_error in most mismatch samples (ramp bench, before the VBP filter grew to
   20 pF). It stays inside the row.
 
+### Ramp core layout
+
+- The NWell ended 0.3 um past the ties at the top edge, under the 0.62 um of NW.e1 in thick oxide. It now extends 0.7 um.
+- The drain and source pads of the 0.3 um steering switches were under the Metal1 area minimum (M1.d). The pads are
+  0.48 um long and reach away from the gate strap, because reaching towards it broke M1.b.
+- Parts of the PMOS P+ lay more than 20 um from an NWell tie (LU.a). A column of ties runs between the array columns,
+  every cascode and switch slot has a tie, and the reference stack is drawn as four parallel parts with ties between.
+- Two Metal3 tracks packed on one row ended 0.2 um apart once their end extensions were drawn (M3.b). The packing gap is
+  0.8 um.
+- Stubs of one net that came close without meeting broke V2.a, V2.b and M2.b, and stubs of vbc and VDDA met in the switch
+  row. The script now stops on such near misses, the slots are 7 um wide and the cascode-row ties route upwards.
+- The first extracted ramp failed ramp_error, losing about 0.45 mV at every code change. The Metal3 track of B3B ran beside
+  OUT and coupled 10 fF onto it against 0.76 fF from B3, so every code change left charge on the integrator. OUT now has
+  its own track with full-width VDDA and VSSA tracks between it, dump and the bit lines, and the switch drains route down
+  under the switch row. Each bit line now couples at most 0.1 fF onto OUT, and the extracted ramp reads 0.21 mV at tt
+  (`signoff run signoff/ramp_core.toml`).
+- In kind analog a row fails as met only on the schematic when its bench lists a cell that has no layout. The ramp bench
+  of the ramp core configuration lists only the drawn cells and the kit's gates, and the other blocks enter from their
+  schematics through the configuration's SPICE includes.
+- The single-finger OTA devices (the 20 um tail most of all) stretched the input stubs. They are folded into 2 or 4
+  fingers, which took the OTA from 3476 to 2562 um2.
+
+### Comparator layout
+
+- The stage-2 dummy was 0.16 um wide, under the kit's minimum of 0.30 um for sg13_hv_nmos, so it could not be drawn. The
+  stage-2 switch is now a device of its own at 1.2u/0.45u, twice the input switches, with the dummy first at 0.34u
+  (0.38u once the layout was settled, below). On the schematic at tt 0.34u gave -0.010 mV of offset at dv 0.05 V and -0.045 mV at 0.95 V, a delay of 11.65, 12.13 and
+  12.52 ns at -20, 27 and 85 C, 75.1 uV of noise and 102.2 deg of auto-zero phase margin (`signoff sim
+  signoff/maarc.toml`, before: -0.006 and -0.041 mV, 10.46 to 12.21 ns, 75.5 uV, 101.5 deg). column_load's 59 stage-2
+  switches grew the same way.
+- The output inverter's NMOS had its body on VSSD. A second substrate tap would short VSSD to VSSA, so its body is VSSA.
+  Every bench ties both grounds to 0 V.
+- The three PMOS wells (VDDA, the D3 clamp and VDDD) were too close (NW.b1, NBL.b to NBL.d), because an ntap1's nBuLay
+  needs 3.2 um to another net's. The wells are 7 um apart.
+- Pads of one net 0.15 um apart left Metal2 and Metal3 notches (M2.b, M3.b), and via centres off the 5 nm grid gave
+  0.185 or 0.195 um cuts (V2.a). Stubs are kept 0.75 um apart, Metal3 tracks are 0.4 um wide and via centres snap to the
+  grid.
+- The D3 and VDDD taps had no free place for their connections, so LVS saw floating wells. The taps extend 2 um and the
+  script stops when a tap gets no connection. The diode finger of the mirror sat on a pair with an XB drain and moved to
+  one with an X drain.
+- The first extracted core had OUT stuck high. Wiring from D3 to G2 (4.3 fF), GM to D3 (0.77 fF) and GM to OUT (1.6 fF)
+  closed a positive loop, and AZ_IN coupled 0.29 fF to GM against 0.03 fF to GP. GP and GM stay in the top channel and G2
+  in the bottom one, and the AZ_IN gate is contacted at both ends (0.263 and 0.262 fF).
+- After the release G2 stepped by -5 to -6 mV on the extracted core against -0.8 mV on the schematic, because the wiring on
+  X and G2 sends more of the switch's charge into G2 (about -0.1 mV at G2 per fF). The X wiring fell from 54 to 36.5 fF
+  and the dummy went to 0.34u, but the extracted delay at 244 uV still missed the specification's 15 ns away from tt.
+  The attempts on the extracted core, each a whole `signoff run signoff/comparator.toml`:
+
+| Attempt | tt, -20/27/85 C (ns) | ss_cold (ns) | ff_hot (ns) |
+|---|---|---|---|
+| Dummy 0.30u, then 0.36u, X at 54 fF | trips early at 27 and 85 C with 0.30u | | 19 at -20 C with 0.36u |
+| Dummy 0.34u, X cut to 36.5 fF | 14.02 / 13.95 / 12.15 | 15.46 / 16.25 / 16.82 | 17.58 / 17.54 / 17.32 |
+| Coupling capacitor 0.4 pF, dummy 0.34u, then 0.30u (reverted) | 18.4 to 21.3, then 17.3 to 20.0 | 20.5 to 24.1, then 19.7 to 23.2 | 19.2 to 21.4, then 17.6 to 19.7 |
+| Capacitor under the mirror beside stage 2, rows 0 and 1 reversed, pair in two halves | 21.04 / 21.94 / 23.12 | 20.78 / 22.02 / 23.29 | 32.54 / 32.60 / 33.28 |
+| Static nets between switching tracks, D2 a track apart, dummy 0.38u | 13.14 / 13.53 / 13.88 | 14.15 / 15.09 / 16.10 | 13.15 / 12.83 / 12.10 |
+| Stage 3 under its load, load strips flipped, D2 and D3 a track apart (kept) | 11.65 / 11.81 / 11.63 | 12.94 / 13.72 / 14.48 | 11.38 / 10.79 / 7.21 |
+
+- The cause was not X. A negative G2 step at the release biases stage 2 towards its trip, and removing the X wiring from
+  the netlist took that step to zero and made the delay longer. The wiring on D2 and D3 slowed the core: at tt and 27 C
+  the first reordered layout took 19.8 ns, 8.1 ns without its D2 wiring and 10.0 ns without its D3 wiring, because
+  stage 3 multiplies the D2 to D3 coupling onto D2. That coupling fell from 0.97 to 0.045 fF, and D3 to OUT from 1.95 to
+  1.28 fF. GP and GM now see 1.31 and 1.26 fF to TAIL (0.84 and 1.38 fF before).
+- The dummy's window is narrow, and it follows the AZOB wiring and edge: at 0.36u the core trips early at ff_hot and
+  85 C, and at 0.40u ss_cold at 85 C takes 15.2 ns (final netlist with only the dummy edited). With 0.38u the worst point,
+  ss_cold at 85 C, has 0.5 ns of margin, so the dummy must be retuned after every change near row 0. On the schematic
+  0.38u gives 12.3 to 14.5 ns at tt and ss_cold and -0.059 and -0.098 mV of offset at tt.
+- With the layout key on comparator_core in signoff/maarc.toml (`signoff sim signoff/maarc.toml ... -j 7`, 04:10 UTC),
+  the extracted core gave an offset sigma of 0.038 and 0.263 mV at dv 0.05 and 0.95 V over 30 samples at tt (means
+  +0.12 and -0.34 mV, worst sample -0.95 mV at dv 0.95 V), 67.3, 62.7 and 76.4 uV of noise and 98.8, 98.6 and
+  98.8 deg of auto-zero phase margin at tt, ss_cold and ff_hot. The channel bench with five extracted comparators was
+  still running after 24 minutes of CPU a corner on a lightly loaded machine and was stopped: the flat core has 59 more
+  devices than the schematic (every finger is its own device) and 92 coupling capacitors a copy. signoff/maarc.toml
+  therefore keeps the comparator on its schematic, and the row is listed in signoff/pending.
+- The 0.4 pF capacitor ran at 11.5 to 13.2 ns at tt and 8.4 to 9.5 ns at ff_hot on the schematic, so its layout, not its
+  capacitance, cost the time there.
+- Probe decks with a 0.5 ns time step read the delay 1.3 ns short at ss_cold and 85 C. Only the bench's own `.tran` is
+  used for the delay.
+
 ### Earlier first cuts
 
 - Stage-2 switch charge moved the stage-2 gate by -6 mV, so the comparator read as tripped right after auto-zero. A
@@ -89,11 +177,55 @@ each bench takes. A figure names the run that made it. Every figure here is from
 - The level shifter core stuck below a pull-down width of 2.5 um at ss, -20 C, VDDA 3.63 V, VDDD 1.08 V, and took 6 ns at
   4 um. The pull-downs are 8 um.
 
-## Level shifter at split supplies
+## Crossing corners
 
-benches/level_up.sp was run once with plain ngspice at ss, -20 C, passives wcs, VDDA 3.63 V and VDDD 1.08 V, on the present
-sizes. Into 5 pF the outputs rise 1.75 ns and fall 1.95 ns after the input edge (schematic). The core switches in every
-edge. This is outside CI.
+The locked corners move process, supply, temperature and passives together. The specification's ranges also let them
+cross, so each block's shortest bench runs once at six crossings, outside CI. You run them with `make crossings`
+(benches/crossings.py with the configuration benches/crossings.toml, which includes signoff/maarc.toml and adds the
+crossings and a level_up bench; it lives outside signoff/ because CI runs every configuration there). The script runs two
+benches at a time, writes build/crossings/summary.md with every printed figure, the netlist of each run and the state of
+the tree, and exits non-zero when a run prints no figures. `make crossings CROSSINGS=--channel` adds the channel at
+ss_cold_high and ff_hot_low. split_supply runs only level_up, because it sets the weakest pull-downs against the strongest
+PMOS.
+
+| Crossing | Process | VDDA (V) | Temperature (C) | Passives (res, cap, hbt) | VDDD (V) |
+|---|---|---|---|---|---|
+| ss_cold_high | ss | 3.63 | -20 | wcs | 1.32 |
+| ss_hot | ss | 2.97 | 85 | wcs | 1.08 |
+| ff_hot_low | ff | 2.97 | 85 | bcs | 1.08 |
+| ss_passives_bcs | ss | 2.97 | -20 | bcs | 1.08 |
+| ff_passives_wcs | ff | 3.63 | 85 | wcs | 1.32 |
+| split_supply | ss | 3.63 | -20 | wcs | 1.08 |
+
+The table comes from `make crossings` started at 03:27 UTC on the tree of this release (36 runs, 12.8 minutes of wall
+time and 24.8 minutes of CPU). ramp_dac and ramp_ota are simulated from their extracted layouts and every other block
+from its schematic, without mismatch. No figure misses its row. For comparator_offset the figure is the nominal trip
+error, not the sigma of 30 samples that the row bounds, and comparator_delay runs at the crossing's own temperature.
+
+| Figure | Limit | ss_cold_high | ss_hot | ff_hot_low | ss_passives_bcs | ff_passives_wcs | split_supply |
+|---|---|---|---|---|---|---|---|
+| level_up delay, rise and fall (ns) | no row | 1.30, 1.53 | 2.02, 2.31 | 1.24, 1.54 | 1.61, 1.84 | 1.07, 1.37 | 1.75, 1.94 |
+| integrator_loop phase margin, az 0 and 1 (deg) | 60 | 79.8, 94.5 | 80.7, 95.1 | 79.7, 94.6 | 79.3, 94.7 | 80.2, 94.3 | |
+| ramp error (mV) | 1.0 | 0.196 | 0.307 | 0.221 | 0.173 | 0.260 | |
+| comparator_az_loop phase margin (deg) | 60 | 102.0 | 102.0 | 102.3 | 101.9 | 102.0 | |
+| comparator offset, dv 0.05 and 0.95 V (mV) | 1.0 sigma | -0.042, -0.072 | 0.014, -0.034 | 0.015, -0.024 | 0.038, 0.002 | 0.127, 0.107 | |
+| comparator_delay (ns) | 15 | 12.29 | 12.68 | 11.48 | 9.74 | 7.90 | |
+| comparator_noise (uV) | 120 | 70.2 | 80.9 | 84.1 | 72.8 | 81.2 | |
+
+The channel ran at ss_cold_high and ff_hot_low in an earlier `make crossings CROSSINGS=--channel` (01:41 UTC), on the
+schematic of every block and on the comparator before its stage-2 switch became 1.2 um wide. Both gave a code error of
+0.1 steps with the ten codes of the locked corners, 0.512 and 0.410 mW of ramp power, and 145 and 117 uW a column.
+
+Two figures lie outside the range of the locked corners while they still meet their limits. The ramp error is highest at
+ss_hot and ff_passives_wcs, the only runs that pair the wcs MIM capacitance (C_int 11.0 pF) with 85 C, where the ramp lags
+55 and 52 ns instead of 38 to 49 ns, because the lag follows (C_int + C_L)/gm. The worst edge is the same at every corner
+(edge 587, at 3804 LSB). The level shifter is slowest at ss_hot. A scratch bench that also times the core nodes
+showed the core switching in 0.71 and 0.78 ns there, so the extra time is the VDDA output buffer driving 5 pF at
+2.97 V and 85 C. No row bounds the level shifter, and its delay reaches the channel only through the DAC edges, which the
+ramp bench includes.
+
+The first run with the channel reported both channel runs as failed. They had run, but signoff shortens a long figure
+line, so the script now reads the rest of the figures from the run's own logs.
 
 ## gm/ID choices
 
