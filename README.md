@@ -23,7 +23,8 @@ sequencer runs on VDDD (1.2 V ±10%) with sg13g2 standard cells, from -20 to 85 
 
 ## Results
 
-The figures below come from `signoff run signoff/maarc.toml`, as `.ci/run` runs it. ramp_dac and ramp_ota are simulated
+The figures below come from `signoff run signoff/maarc.toml` and, for the extracted comparator delay, `signoff run
+signoff/comparator.toml`, as `.ci/run` runs them from a clean clone of the commit that adds the layouts. ramp_dac and ramp_ota are simulated
 from their extracted layouts (capacitance only), and every other block from its schematic, with junction areas and
 estimated wire loads. The sign-off judges power and comparator_offset at tt only, so their ss_cold and ff_hot figures come
 from `signoff sim signoff/maarc.toml BENCH --corner ss_cold,ff_hot` (with `--samples 30` for the offset), which runs the
@@ -38,12 +39,13 @@ bcs), with VDDD at 1.2, 1.08 and 1.32 V.
 | ramp_error | 1.0 mV | extracted ramp core | 0.21 mV | 0.20 mV | 0.22 mV |
 | ramp_error_mismatch | 1.0 mV, every one of 20 samples at tt | extracted ramp core | 0.48 mV worst (sample 12), mean 0.29 mV, sigma 0.076 mV | | |
 | integrator_phase_margin (az 0, az 1) | 60 deg | extracted ramp core | 79.8, 94.5 deg | 80.2, 94.9 deg | 79.2, 94.2 deg |
-| comparator_offset (dv 0.05, 0.95 V) | 1.0 mV sigma of 30 samples | schematic | 0.023, 0.216 mV | 0.023, 0.255 mV | 0.038, 0.198 mV |
-| comparator_noise (estimate from .noise) | 120 uV | schematic | 75.1 uV | 70.1 uV | 84.3 uV |
-| comparator_delay (worst of -20, 27, 85 C) | 15 ns | schematic | 12.5 ns | 12.7 ns | 7.0 ns |
+| comparator_offset (dv 0.05, 0.95 V) | 1.0 mV sigma of 30 samples | schematic | 0.022, 0.215 mV | 0.023, 0.255 mV | 0.038, 0.198 mV |
+| comparator_noise (estimate from .noise) | 120 uV | schematic | 75.1 uV | 70.0 uV | 84.3 uV |
+| comparator_delay (worst of -20, 27, 85 C) | 15 ns | schematic | 14.5 ns | 14.1 ns | 8.0 ns |
+| comparator_delay, extracted core | 15 ns | extracted comparator | 11.8 ns | 14.5 ns | 11.4 ns |
 | comparator_az_phase_margin | 60 deg | schematic | 102.2 deg | 102.1 deg | 101.8 deg |
 
-The worst comparator_offset sample is +0.44 mV at tt (dv 0.95 V, sample 28, mean -0.05 mV), -0.51 mV at ss_cold and
+The worst comparator_offset sample is -0.48 mV at tt (dv 0.95 V, sample 3, mean -0.09 mV), -0.51 mV at ss_cold and
 +0.53 mV at ff_hot. At ff_hot and dv 0.05 V every sample lies between +0.065 and +0.21 mV (mean +0.13 mV). The comparator's
 extracted delay, from `signoff run signoff/comparator.toml`, is 11.6 to 11.8 ns at tt, 12.9 to 14.5 ns at ss_cold and
 7.2 to 11.4 ns at ff_hot over -20, 27 and 85 C.
@@ -62,7 +64,9 @@ a flat field, 50 LSB in row 1 and 3900 LSB in row 2. The columns trip about 1.5 
 ss_cold (ramp lag, comparator and output inverter), so with the synchroniser the delay is 3.5 clocks and the default
 LATENCY of 4 leaves 0.4 of a clock on each side for a level at 0.1 or 0.9 of a step. At ff_hot the two columns near the
 bottom of the ramp, where a step lasts one clock and one LSB is 244 uV, trip 26 to 27 ns earlier than at tt, against 7
-to 8 ns for the others, so they cross that margin.
+to 8 ns for the others, so they cross that margin. A step there rises 6.1 uV a nanosecond, and the comparator's
+systematic offset at ff_hot (+0.13 mV at dv 0.05 V) accounts for about 20 ns of it. The schematic comparator's delay at
+tt and 85 C is 14.5 ns, 0.5 ns under the limit.
 
 ramp_power is the average over row 2 of the VDDA and VDDD supplies of ramp_gen, bias_gen and the seven level shifters, plus
 the power delivered into the IBIAS and IREF pins. column_power is the average over row 2 of one column's VDDA and VDDD

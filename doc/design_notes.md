@@ -241,25 +241,33 @@ The tables come from `make tables` (build/tables/gmid_hv.csv).
 
 ## Bench times
 
-Each bench runs on one thread. The times below are from a `.ci/run` of commit 5faa36b from a clean
-clone on 8 cores, where the benches ran side by side at `-j 8`, so one run is slower than on a quiet machine (the channel
-at tt took 10.5 minutes alone).
+Each bench runs on one thread. The times below are from the `.ci/run` of commit b62f0fa from a clean clone on 8 cores,
+where the three configurations run side by side (signoff/maarc.toml at `-j 8`, the two drawn blocks' at `-j 2` each),
+so the machine carries up to 12 jobs and one run is slower than on a quiet machine.
 
-| Bench | Runs in CI | Time of one run | CPU time in CI |
-|---|---|---|---|
-| channel | 3 corners | 13.8 to 14.1 min | 42 min |
-| ramp | 3 corners and 20 samples | 117 to 182 s | 55 min |
-| integrator_loop | 3 corners, 2 loads | 3 s | under 1 min |
-| comparator_offset | 30 samples at 2 levels, tt | 4 s | 4 min |
-| comparator_noise | 3 corners | 4 s | under 1 min |
-| comparator_delay | 3 corners, 3 temperatures | 28 s | 4 min |
-| comparator_az_loop | 3 corners | 1 s | under 1 min |
-| Total | | | 103 min of CPU |
+| Configuration | Bench or check | Runs in CI | Time of one run | CPU time in CI |
+|---|---|---|---|---|
+| maarc | channel (extracted ramp core) | 3 corners | 18.3 to 18.9 min | 56 min |
+| maarc | ramp | 3 corners and 20 samples | 131 to 463 s | 78 min |
+| maarc | integrator_loop | 3 corners, 2 loads | 4 to 6 s | under 1 min |
+| maarc | comparator_offset | 30 samples at 2 levels, tt | 3 s | 3 min |
+| maarc | comparator_noise | 3 corners | 3 s | under 1 min |
+| maarc | comparator_delay | 3 corners, 3 temperatures | 19 to 21 s | 3 min |
+| maarc | comparator_az_loop | 3 corners | 1 s | under 1 min |
+| maarc | fault column_bias_length | comparator_delay again | 42 s in all | 3 min |
+| ramp_core | DRC of ramp_dac and ramp_ota | 1 | 327 s (11 to 16 s alone) | 5 min |
+| ramp_core | ramp (extracted) | 3 corners | 198 to 443 s | 16 min |
+| ramp_core | fault unit_array_slot | LVS again | 11 s | under 1 min |
+| comparator | DRC of comparator_core | 1 | 120 s (10 s alone) | 2 min |
+| comparator | comparator_delay (extracted) | 3 corners, 3 temperatures | 72 to 121 s | 14 min |
+| Total | | | | 143 min of CPU |
 
-`.ci/run` took 14 minutes 16 seconds of wall time on 8 cores, of which the three channel corners, which run side by side,
-set about 14 minutes. A second `.ci/run` from a clean clone, of commit 94d6b07, took 16 minutes 55 seconds and 120
-CPU-minutes, while a 1 ns comparison run of the channel held one more core. On 2 cores the 103 CPU-minutes would take about 52 minutes, within the 120 minutes at which CI is
-stopped.
+`.ci/run` took 19 minutes 57 seconds of wall time and 143 CPU-minutes, of which the three channel corners, which run
+side by side, set about 19 minutes. On 2 cores the 143 CPU-minutes would take about 72 minutes, within the 120 minutes
+at which CI is stopped. The channel with five extracted comparators in place of their schematics was still running after
+24 minutes of CPU a corner and was stopped, so the comparator stays on its schematic in signoff/maarc.toml. The crossings
+(`make crossings`, outside CI) take 12.8 minutes of wall time and 24.8 of CPU on two cores, and 24 minutes with the
+channel.
 
 The channel deck steps at most 5 ns with reltol 1e-4. It was compared at tt with the same deck at 1 ns (plain ngspice runs
 of the signoff deck with the ramp and the five comparator outputs written out, outside CI; 15 and 24 minutes). Every trip
