@@ -28,7 +28,7 @@ layout:
 # the PNGs in doc/img, from the same scripts
 images:
 	$(PYTHON) layout/ramp_core.py --png
-	$(PYTHON) layout/comparator.py --image
+	$(PYTHON) layout/comparator.py --png
 
 # each block's shortest bench at the crossing corners, outside CI (CROSSINGS=--channel adds the channel)
 crossings: rtl layout

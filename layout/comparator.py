@@ -466,7 +466,7 @@ def main():
     print(f"comparator: wrote {gds.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
 
     # picture for the documentation
-    if "--image" in sys.argv:
+    if "--png" in sys.argv:
         png = ROOT / "doc" / "img" / "comparator.png"
         pcells.image(gds, png, 700)
         print(f"comparator: wrote {png.relative_to(ROOT)}, {png.stat().st_size // 1024} kB")
