@@ -20,6 +20,10 @@ LIMITS = "signoff/maarc.limits.toml"
 OUT = Path("build/crossings")
 JOBS = 2
 
+# signoff names only the cells that it simulated from their schematics
+VIEWS = ("The Views column under Runs names the cells that each run simulated from their schematics; "
+         "the cells with a layout in the configuration came from their extracted netlists.")
+
 ALL = ["ss_cold_high", "ss_hot", "ff_hot_low", "ss_passives_bcs", "ff_passives_wcs", "split_supply"]
 MAIN = ALL[:-1]
 
@@ -253,12 +257,6 @@ def figure_table(runs, limits):
     return "\n".join(lines), missed
 
 
-def source_of(runs):
-    # signoff names only the cells that it simulated from their schematics
-    return ("The Views column under Runs names the cells that each run simulated from their schematics; "
-            "the cells with a layout in the configuration came from their extracted netlists.")
-
-
 def write_summary(path, arguments, started, runs, states, limits, corners, wall):
     table, missed = figure_table(runs, limits)
     failed = [run for run in runs if run.problems]
@@ -267,7 +265,7 @@ def write_summary(path, arguments, started, runs, states, limits, corners, wall)
         "",
         f"Command: `python3 benches/crossings.py{' ' + ' '.join(arguments) if arguments else ''}`, started "
         f"{started} UTC, {len(runs)} runs, {wall / 60:.1f} min wall and "
-        f"{sum(run.cpu for run in runs) / 60:.1f} min CPU. {source_of(runs)}",
+        f"{sum(run.cpu for run in runs) / 60:.1f} min CPU. {VIEWS}",
         "",
         corner_table(corners),
         "",
