@@ -48,6 +48,7 @@ CHANNEL = ("channel", [
 ])
 
 TRUNCATED = re.compile(r"^(\S+) and \d+ more$")
+ROW_VERDICT = re.compile(r"^row (?P<row>\w+), (?P<verdict>met|missed)\b")
 LOG_FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)")
 FIGURE_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: [\w.]+=[^\s:]+)*): (?P<figures>\S+=.*)$")
 
@@ -78,6 +79,7 @@ class Run:
         self.netlists = set()
         self.views = ""
         self.recovered = {}
+        self.missed_rows = set()
         self.wall = self.cpu = 0.0
 
     def command(self):
@@ -110,6 +112,9 @@ class Run:
         for line in text.splitlines():
             if line.startswith("Not a sign-off. "):
                 self.views = line.removeprefix("Not a sign-off. ").split(";")[0]
+            verdict = ROW_VERDICT.match(line)
+            if verdict and verdict["verdict"] == "missed":
+                self.missed_rows.add(verdict["row"])
             match = FIGURE_LINE.match(line.strip())
             if not match or match["bench"] != self.bench or match["corner"] != self.corner:
                 continue
@@ -192,16 +197,6 @@ def judged(row):
     return "samples" not in row and "corners" not in row
 
 
-def misses(rows, value):
-    found = []
-    for row in rows:
-        if not judged(row) or value is None:
-            continue
-        if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
-            found.append(row["name"])
-    return found
-
-
 def block_state(block):
     status = shell("git status --short cells/ benches/ signoff/").rstrip() or "(clean)"
     sums = shell("md5sum cells/*.spice signoff/maarc.toml").rstrip()
@@ -243,7 +238,8 @@ def figure_table(runs, limits):
             if value == "missing":
                 cells.append("not printed")
                 continue
-            hit = misses(rows, value)
+            # signoff sim judges the rows; a swept row's miss marks each of its points at that crossing
+            hit = [row["name"] for row in rows if judged(row) and row["name"] in run.missed_rows]
             shown = f"{value + 0.0:.4g}"
             cells.append(f"**{shown} MISS**" if hit else shown)
             missed += [(bench, name, at, corner, value, row) for row in hit]
@@ -271,7 +267,8 @@ def write_summary(path, arguments, started, runs, states, limits, corners, wall)
         "",
         "## Figures",
         "",
-        "A bold MISS is outside a row that holds at every corner. Rows limited to tt or to mismatch samples are shown"
+        "A bold MISS marks a row that holds at every corner and that signoff sim reported missed at that crossing. "
+        "Rows limited to tt or to mismatch samples are shown"
         " for reference only, and comparator_offset is the nominal trip error, not the sigma of the row.",
         "",
         table,
