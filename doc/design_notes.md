@@ -158,8 +158,26 @@ layout. Figures before the layout sections are from the schematic.
   +0.12 and -0.34 mV, worst sample -0.95 mV at dv 0.95 V), 67.3, 62.7 and 76.4 uV of noise and 98.8, 98.6 and
   98.8 deg of auto-zero phase margin at tt, ss_cold and ff_hot. The channel bench with five extracted comparators was
   still running after 24 minutes of CPU a corner on a lightly loaded machine and was stopped: the flat core has 59 more
-  devices than the schematic (every finger is its own device) and 92 coupling capacitors a copy. signoff/maarc.toml
-  therefore keeps the comparator on its schematic, and the row is listed in signoff/pending.
+  devices than the schematic (every finger is its own device) and 92 coupling capacitors a copy.
+- Magic writes every finger as a transistor of its own, so the flat core held 78 PSP instances against the schematic's
+  19. layout/merge_fingers.py joins fingers with the same gate, body, length, finger width and pair of drain and source
+  nets into one multi-finger device with the summed width, areas and perimeters, and leaves every capacitor in place.
+  It runs in `make layout` on the netlists that `signoff extract` writes, and all three configurations simulate its
+  output through their `extracted` keys (comparator_core 75 fingers as 19 transistors, ramp_dac 188 as 127, ramp_ota 54
+  as 18). DAC units keep their own devices, because each has its own inner nodes. On a quiet machine (`signoff sim
+  channel --corner tt`, two runs side by side, 05:59 UTC) the channel with five Magic comparators and the Magic ramp
+  core took 20.1 minutes and with the merged netlists 10.8 minutes. The ten codes were the same and every trip time
+  agreed within 1.1 ns. The extracted ramp bench went from 198 to 443 s a corner in CI to 98 to 202 s beside other jobs.
+- With the extracted comparator in the channel, the two columns at 0.9 of a 1-LSB step (50.9 and 4.9 LSB) read one step
+  low at tt and ff_hot (0.9 steps, within the rows), where the schematic read them 0.1 step high at tt. The extracted
+  core's offset at tt without mismatch is +0.128 mV at dv 0.05 V and -0.287 mV at 0.95 V against -0.059 and -0.098 mV
+  on the schematic (`signoff sim ... comparator_offset --samples 0 --at dv=0.05,0.95`), and +0.13 mV is half a clock
+  early where a step is 1 LSB a clock. Removing each of the 91 capacitors in turn from the extracted core (ngspice on
+  the bench's deck, outside signoff) showed where it comes from at dv 0.05 V: about +0.15 mV from the wiring on X, and
+  +0.11 mV from AZ_OUT onto D2, D2S and G2. GP and GM each carry about 22 fF of static wiring, GM 1.5 fF more than GP,
+  which costs 0.4 mV of the difference at dv 0.95 V and little at 0.05 V. A dummy of 0.5u would take the offset at
+  dv 0.05 V to +0.015 mV and 0.6u to -0.079 mV, but the dummy is held at 0.38u by comparator_delay at ss_cold and 85 C
+  (above), so the low columns keep less than the half-clock margin that the latency was chosen for.
 - The 0.4 pF capacitor ran at 11.5 to 13.2 ns at tt and 8.4 to 9.5 ns at ff_hot on the schematic, so its layout, not its
   capacitance, cost the time there.
 - Probe decks with a 0.5 ns time step read the delay 1.3 ns short at ss_cold and 85 C. Only the bench's own `.tran` is
