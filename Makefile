@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL := rtl/maarc_sequencer.sv rtl/maarc_column_latch.sv rtl/maarc_cosim.sv
 
-.PHONY: all rtl layout images tables channel crossings test signoff pending clean
+.PHONY: all rtl layout images tables channel crossings flow test signoff pending clean
 
 all: rtl layout
 
@@ -20,10 +20,14 @@ build/rtl/maarc_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ -s maarc_cosim $(RTL)
 
-# drawn ramp core and comparator: GDS in build/layout
+DRAWN := ramp_dac ramp_ota comparator_core
+
+# drawn ramp core and comparator: GDS in build/layout, and Magic's netlists with their fingers merged
 layout:
 	$(PYTHON) layout/ramp_core.py
 	$(PYTHON) layout/comparator.py
+	signoff extract layout/extract.toml $(DRAWN)
+	for cell in $(DRAWN); do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/layout/$$cell.merged.spice || exit 1; done
 
 # the PNGs in doc/img, from the same scripts
 images:
@@ -33,6 +37,10 @@ images:
 # each block's shortest bench at the crossing corners, outside CI (CROSSINGS=--channel adds the channel)
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py $(CROSSINGS)
+
+# the logic through the kit's stock OpenROAD flow, outside sign-off
+flow:
+	flow/run.sh build/flow
 
 # gm/ID and delay tables from the kit
 tables:
