@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL := rtl/maarc_sequencer.sv rtl/maarc_column_latch.sv rtl/maarc_cosim.sv
 
-.PHONY: all rtl layout images tables channel crossings flow test signoff pending clean
+.PHONY: all rtl layout images datasheet tables channel crossings flow test signoff pending clean
 
 all: rtl layout
 
@@ -33,6 +33,13 @@ layout:
 images:
 	$(PYTHON) layout/ramp_core.py --png
 	$(PYTHON) layout/comparator.py --png
+
+# the datasheet's plots: the ramp at three corners, the comparator's noise and the model at typical, then the layouts
+datasheet: rtl layout images
+	signoff sim -j 3 signoff/maarc.toml ramp --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet/ramp
+	signoff sim signoff/maarc.toml comparator_noise --corner tt --out build/datasheet/comparator_noise
+	signoff sim signoff/maarc.toml model --corner tt --out build/datasheet/model
+	$(PYTHON) doc/plots.py
 
 # each block's shortest bench at the crossing corners, outside CI (CROSSINGS=--channel adds the channel)
 crossings: rtl layout

@@ -32,7 +32,9 @@ module maarc_sequencer #(
     localparam logic [12:0] STEPS_FAST   = 13'd607;
     localparam logic [12:0] STEPS_LINEAR = 13'd4095;
     localparam logic [12:0] TAIL_STEPS   = 13'd7;
-    localparam logic [3:0]  TAIL_WIDTH   = 4'd14;
+    // The tail keeps the last width of the mode, so the last codes lie on a steady slope
+    localparam logic [3:0]  TAIL_FAST    = 4'd14;
+    localparam logic [3:0]  TAIL_LINEAR  = 4'd1;
     localparam int          MAX_LATENCY  = 7;
 
     logic        running, linear;
@@ -117,7 +119,7 @@ module maarc_sequencer #(
             window   <= 1'b0;
             copy     <= 1'b0;
         end else begin
-            dac      <= next_in_tail ? TAIL_WIDTH
+            dac      <= next_in_tail ? (next_linear ? TAIL_LINEAR : TAIL_FAST)
                       : next_converting ? (next_linear ? 4'd1 : fast_width(next_level)) : 4'd0;
             ramp_rst <= !next_running || next_clock < RAMP_RST_END;
             az_in    <= !next_running || (next_clock >= AZ_FIRST && next_clock < AZ_IN_END);

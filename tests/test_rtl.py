@@ -28,7 +28,8 @@ def row_length(mode):
 def extended_levels(mode):
     """Counter value of every conversion and tail clock."""
     levels = pattern.levels(mode_name(mode))
-    return levels + [min(levels[-1] + 14 * (step + 1), 4095) for step in range(TAIL_STEPS)]
+    last = pattern.widths(mode_name(mode))[-1]
+    return levels + [min(levels[-1] + last * (step + 1), 4095) for step in range(TAIL_STEPS)]
 
 
 def trip_start(column, latency):
@@ -175,7 +176,7 @@ def test_row_phases(run, index):
     assert [p["az_in"] for p in trace] == [int(30 <= c <= 111) for c in range(length)]
     assert [p["az_out"] for p in trace] == [int(30 <= c <= 121) for c in range(length)]
     assert [p["pix_tx"] for p in trace] == [int(128 <= c <= 143) for c in range(length)]
-    expected_dac = [0] * CONVERSION_FIRST + widths + [14] * TAIL_STEPS
+    expected_dac = [0] * CONVERSION_FIRST + widths + [widths[-1]] * TAIL_STEPS
     assert [p["dac"] for p in trace] == expected_dac
 
     # step count and first codes seen on the DAC

@@ -177,11 +177,34 @@ layout. Figures before the layout sections are from the schematic.
   +0.11 mV from AZ_OUT onto D2, D2S and G2. GP and GM each carry about 22 fF of static wiring, GM 1.5 fF more than GP,
   which costs 0.4 mV of the difference at dv 0.95 V and little at 0.05 V. A dummy of 0.5u would take the offset at
   dv 0.05 V to +0.015 mV and 0.6u to -0.079 mV, but the dummy is held at 0.38u by comparator_delay at ss_cold and 85 C
-  (above), so the low columns keep less than the half-clock margin that the latency was chosen for.
+  (above), so the low columns keep less than the half-clock margin that the latency was chosen for. A copy of the
+  channel deck with those two columns at 0.1 of their step (50.1 and 4.1 LSB, `signoff sim` with a scratch
+  configuration at tt, 08:05 UTC) read 50 and 4, 0.1 step low, so where a step lasts one clock d - LATENCY sits near
+  -1.0 clock, at the early edge of the window, while the wider steps keep their margin. The dummy also sets the
+  delay: with the extracted core's deck at 0.45u and 0.50u in place of 0.38u, comparator_delay took 15.06 and 17.56 ns
+  at tt and 27 C and 17.05 and 18.93 ns at ss_cold and 85 C. The comparator meets its 15 ns partly through the positive
+  offset that adds to the 244 uV of overdrive, so centring the low columns needs a faster comparator, not another dummy.
 - The 0.4 pF capacitor ran at 11.5 to 13.2 ns at tt and 8.4 to 9.5 ns at ff_hot on the schematic, so its layout, not its
   capacitance, cost the time there.
 - Probe decks with a 0.5 ns time step read the delay 1.3 ns short at ss_cold and 85 C. Only the bench's own `.tran` is
   used for the delay.
+
+### Model and logic
+
+- The model's first linear-mode run (`signoff sim signoff/maarc.toml model --corner tt`, 08:27 UTC) gave a DNL of
+  +2.39 LSB at code 4094, with every other code within 0.06 LSB. The tail stepped 14 LSB in both modes, and the last
+  capture of a linear row closes about 0.6 of a clock (LATENCY - d) into the tail, where the lagged ramp already falls
+  faster, so code 4094 was 3.4 LSB wide. The tail now keeps the mode's last width, 1 LSB in linear mode and 14 LSB at
+  -6 dB, so the last codes lie on a steady slope as the tail is meant to give. The rerun (08:34 UTC) gave 0.141 LSB,
+  at code 1, where the ramp starts behind its lag.
+- A circuit fault for a model row took four tries, each a patched copy with the model bench at tt. The level
+  shifter's OUT buffer PMOS at L = 4u in place of 0.4u moved only the ramp bench's fitted latency (44.7 to 36.9 ns) and
+  its error (0.20 to 0.23 mV). Its pull-downs at W = 2u in place of 8u moved model_ramp_agreement from 0.23 to 0.58 mV,
+  under the 1.0 mV limit, since the block runs hold the bits at fixed levels and see the same static currents. At
+  W = 0.8u the DAC's DC run through the level shifters had not finished after 7 minutes and was stopped. The OTA bias
+  copy at W = 0.4u in place of 4u gave a lag of 169 ns against 44 ns, a delay to capture of 6.5 clocks against
+  LATENCY 4, model_added_noise 1.41 dB, model_ramp_agreement 0.92 mV and a linear DNL of 0.60 LSB, so it is the
+  planted fault, caught by model_added_noise.
 
 ### Earlier first cuts
 
@@ -215,20 +238,25 @@ PMOS.
 | ff_passives_wcs | ff | 3.63 | 85 | wcs | 1.32 |
 | split_supply | ss | 3.63 | -20 | wcs | 1.08 |
 
-The table comes from `make crossings` started at 03:27 UTC on the tree of this release (36 runs, 12.8 minutes of wall
-time and 24.8 minutes of CPU). ramp_dac and ramp_ota are simulated from their extracted layouts and every other block
-from its schematic, without mismatch. No figure misses its row. For comparator_offset the figure is the nominal trip
-error, not the sigma of 30 samples that the row bounds, and comparator_delay runs at the crossing's own temperature.
+The table comes from `make crossings` started at 07:31 UTC (36 runs, 9.3 minutes of wall time and 16.5 minutes of
+CPU), after the comparator joined the ramp core on its extracted netlist with merged fingers. ramp_dac, ramp_ota and
+comparator_core are simulated from their extracted layouts and every other block from its schematic, without mismatch.
+No figure misses its row. For comparator_offset the figure is the nominal trip error, not the sigma of 30 samples that
+the row bounds, and comparator_delay runs at the crossing's own temperature.
 
 | Figure | Limit | ss_cold_high | ss_hot | ff_hot_low | ss_passives_bcs | ff_passives_wcs | split_supply |
 |---|---|---|---|---|---|---|---|
 | level_up delay, rise and fall (ns) | no row | 1.30, 1.53 | 2.02, 2.31 | 1.24, 1.54 | 1.61, 1.84 | 1.07, 1.37 | 1.75, 1.94 |
-| integrator_loop phase margin, az 0 and 1 (deg) | 60 | 79.8, 94.5 | 80.7, 95.1 | 79.7, 94.6 | 79.3, 94.7 | 80.2, 94.3 | |
-| ramp error (mV) | 1.0 | 0.196 | 0.307 | 0.221 | 0.173 | 0.260 | |
-| comparator_az_loop phase margin (deg) | 60 | 102.0 | 102.0 | 102.3 | 101.9 | 102.0 | |
-| comparator offset, dv 0.05 and 0.95 V (mV) | 1.0 sigma | -0.042, -0.072 | 0.014, -0.034 | 0.015, -0.024 | 0.038, 0.002 | 0.127, 0.107 | |
-| comparator_delay (ns) | 15 | 12.29 | 12.68 | 11.48 | 9.74 | 7.90 | |
-| comparator_noise (uV) | 120 | 70.2 | 80.9 | 84.1 | 72.8 | 81.2 | |
+| integrator_loop phase margin, az 0 and 1 (deg) | 60 | 79.9, 94.5 | 80.8, 95.1 | 79.8, 94.6 | 79.4, 94.7 | 80.3, 94.3 | |
+| ramp error (mV) | 1.0 | 0.188 | 0.307 | 0.212 | 0.172 | 0.260 | |
+| comparator_az_loop phase margin (deg) | 60 | 98.8 | 98.8 | 98.9 | 98.1 | 99.2 | |
+| comparator offset, dv 0.05 and 0.95 V (mV) | 1.0 sigma | 0.089, -0.289 | 0.123, -0.267 | 0.174, -0.278 | 0.172, -0.286 | 0.082, -0.299 | |
+| comparator_delay (ns) | 15 | 12.93 | 14.49 | 7.92 | 8.46 | 14.90 | |
+| comparator_noise (uV) | 120 | 64.2 | 75.5 | 77.6 | 66.4 | 75.0 | |
+
+On the schematic comparator (`make crossings` at 03:27 UTC) the delay was 12.29, 12.68, 11.48, 9.74 and 7.90 ns at the
+same crossings. The extracted core is slowest at ff_passives_wcs (fast devices, 3.63 V and 85 C with the wcs MIM and
+wiring capacitance), 14.90 ns against the specification's 15 ns, so that crossing has the least margin of any figure.
 
 The channel ran at ss_cold_high and ff_hot_low in an earlier `make crossings CROSSINGS=--channel` (01:41 UTC), on the
 schematic of every block and on the comparator before its stage-2 switch became 1.2 um wide. Both gave a code error of
