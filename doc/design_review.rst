@@ -17,15 +17,16 @@ The last column names the test or run that covers the case today, or says plainl
      - Serious
      - LATENCY input covering lag, comparator delay, synchroniser and capture; its default of 4 is the ceiling of the
        3.5 clocks that the channel run measures
-     - Channel bench rows 1 and 2 (channel_typical, channel_corners); the Icarus test of the bus delay in ``tests/test_rtl.py``.
-       The logic bench case against the model's latency is not built yet (pending)
+     - Channel bench rows 1 and 2 (channel_typical, channel_corners); the Icarus test of the bus delay in ``tests/test_rtl.py``;
+       the logic bench's crossings at 0.1 and 0.9 of a step, read with the default LATENCY and missed with LATENCY one
+       off each way (logic_bench)
    * - Columns capture code 0 during auto-zero, and a dark column that is already tripped reads 4095
      - Serious
      - Capture window from the first conversion clock plus LATENCY to the end of the tail, capturing on the level
      - Channel bench row 2 (0 and 4 LSB); Icarus tests of the preset, the already-tripped column and outputs before the window
    * - An input at 4045 LSB reads 4095 because the row had no tail, and 772 clocks exceed the row time
      - Serious
-     - 771-clock row with a 7-step tail at 14 LSB and a counter that saturates at 4095
+     - 771-clock row with a 7-step tail at the mode's last width (14 LSB at -6 dB) and a counter that saturates at 4095
      - Channel bench row 2 (near 4060, 4095.5 and 4200 LSB); Icarus tests of the tail and the saturation
    * - The integrator cannot return under the 130 pF auto-zero load before the inputs are released
      - Serious
@@ -42,7 +43,8 @@ The last column names the test or run that covers the case today, or says plainl
    * - A 1% error in the 8-unit DAC group leaves 1.6 mV after the trim, and no row ran mismatch
      - Serious
      - Unit sources at 0.3% sigma or better; ramp_error_mismatch over 20 fixed-seed samples
-     - ramp bench over 20 samples (ramp_error_mismatch). The model fed with mismatched units is not built yet (pending)
+     - ramp bench over 20 samples (ramp_error_mismatch). The model bench takes the nominal unit currents only, so no
+       model run covers mismatched units
    * - The level shifter stays stuck at ss, -20 C, VDDA 3.63 V, VDDD 1.08 V
      - Serious
      - Pull-downs sized for that split supply, run once as a crossing
@@ -54,7 +56,8 @@ The last column names the test or run that covers the case today, or says plainl
    * - The added-noise figure counted a fixed mean error as noise
      - Serious
      - Standard deviation with the mean removed, mean reported beside it
-     - None yet: the model and its test with a known offset are not built (pending)
+     - model_added_noise in the model bench, with the mean error printed beside it; ``tests/test_model.py`` checks that
+       a constant offset leaves the added noise unchanged and shows in the mean
    * - The offset was measured only near zero signal
      - Moderate
      - comparator_offset runs at a step of 0.05 V and 0.95 V
@@ -92,12 +95,12 @@ The last column names the test or run that covers the case today, or says plainl
    * - START was undefined at the end of a row, so rows could be lost or the row period grow to 772 clocks
      - Serious
      - START is a level sampled while idle and in the last tail clock
-     - Icarus test, whose rows run back to back with START held (771-clock period). The logic bench is not built
-       yet (pending)
+     - Icarus test, whose rows run back to back with START held (771-clock period); the logic bench's cases of START
+       held and of a START pulse in the last tail clock (logic_bench)
    * - LATENCY 5 fails every level at 0.9 of a step
      - Serious
      - LATENCY is the ceiling of the measured delay, set from the channel run
-     - Channel bench rows 1 and 2; the logic bench cases at 0.1 and 0.9 of a step are not built yet (pending)
+     - Channel bench rows 1 and 2; the logic bench's crossings at 0.1 and 0.9 of a step (logic_bench)
    * - The charge of 64 input switches lands on the ramp line just before stage 2 is released
      - Moderate
      - Each release settles before the next; stage 2 is released ten clocks after the inputs (see the next row)

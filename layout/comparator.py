@@ -468,7 +468,7 @@ def main():
     # picture for the documentation
     if "--png" in sys.argv:
         png = ROOT / "doc" / "img" / "comparator.png"
-        pcells.image(gds, png, 700)
+        pcells.image(gds, png, 700, "layout/comparator.py --png")
         print(f"comparator: wrote {png.relative_to(ROOT)}, {png.stat().st_size // 1024} kB")
     return 1 if faults else 0
 

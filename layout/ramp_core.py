@@ -382,7 +382,7 @@ def dac_plan():
 
 def snapshot(name):
     png = ROOT / "doc" / "img" / f"{name}.png"
-    pcells.image(OUT / f"{name}.gds", png, 900)
+    pcells.image(OUT / f"{name}.gds", png, 900, "layout/ramp_core.py --png")
     print(f"{name}: wrote doc/img/{name}.png")
 
 

@@ -200,15 +200,9 @@ module maarc_channel #(parameter int COLUMNS = 5) (
 
     // Start the comparisons with one noise draw a column
     task begin_comparisons;
-        for (int column = 0; column < COLUMNS; column++) begin
-            noise_draw[column] = noise_v * gaussian();
-            threshold[column] = trip_threshold(column);
-        end
-        comparing = 1;
-        next_threshold = NEVER;
         for (int column = 0; column < COLUMNS; column++)
-            if (threshold[column] < next_threshold)
-                next_threshold = threshold[column];
+            noise_draw[column] = noise_v * gaussian();
+        begin_comparisons_keep();
     endtask
 
     // Check the columns against the ramp fall of the last step

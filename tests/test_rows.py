@@ -1,0 +1,62 @@
+"""Tests of the datasheet's row tables."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("rows", ROOT / "doc" / "rows.py")
+rows = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(rows)
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write_values(folder, text):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(text)
+
+
+def test_values_read_back(tmp_path):
+    write_values(tmp_path, HEADER + 'ramp_error,tt,0.2,mV,schematic\ncomparator_offset,"tt dv=0.95, sigma of 30 samples",0.25,mV,schematic\n')
+    values = rows.read_values(tmp_path)
+    assert values["ramp_error"] == [("tt", 0.2, "mV", "schematic")]
+    assert rows.condition(values["comparator_offset"][0][0]) == "dv=0.95"
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(rows.RowsError, match="make signoff"):
+        rows.read_values(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["row,where,value\nramp_error,tt,0.2\n", HEADER + "ramp_error,tt,fast,mV,schematic\n"])
+def test_garbled_values_fail(tmp_path, text):
+    write_values(tmp_path, text)
+    with pytest.raises(rows.RowsError):
+        rows.read_values(tmp_path)
+
+
+def test_where_must_name_a_corner():
+    assert rows.corner_of("ss_cold temp=85") == "ss_cold"
+    with pytest.raises(rows.RowsError):
+        rows.corner_of("nokit temp=85")
+
+
+@pytest.mark.parametrize("order", [(0.3, -0.7), (-0.7, 0.3)])
+def test_worst_sample_by_magnitude_in_both_orders(tmp_path, order):
+    for index, value in enumerate(order, 1):
+        sample = tmp_path / "spec" / "comparator_offset" / f"tt_dv_0.95_sample_{index}"
+        sample.mkdir(parents=True)
+        (sample / "run.log").write_text(f"offset_mv           =  {value}\n")
+    value, name = rows.worst_sample(tmp_path, {"figure": "comparator_offset.offset_mv"})
+    assert value == -0.7
+    assert name == f"tt_dv_0.95_sample_{order.index(-0.7) + 1}"
+
+
+def test_sample_without_its_figure_fails(tmp_path):
+    sample = tmp_path / "spec" / "ramp" / "tt_sample_1"
+    sample.mkdir(parents=True)
+    (sample / "command.log").write_text("# nothing here\n")
+    with pytest.raises(rows.RowsError, match="error_mv"):
+        rows.worst_sample(tmp_path, {"figure": "ramp.error_mv"})

@@ -287,33 +287,40 @@ The tables come from `make tables` (build/tables/gmid_hv.csv).
 
 ## Bench times
 
-Each bench runs on one thread. The times below are from the `.ci/run` of commit b62f0fa from a clean clone on 8 cores,
-where the three configurations run side by side (signoff/maarc.toml at `-j 8`, the two drawn blocks' at `-j 2` each),
-so the machine carries up to 12 jobs and one run is slower than on a quiet machine.
+Each bench runs on one thread (the flow on two). The times below are from the `.ci/run` of commit 6c95231 from a clean
+clone on 8 cores (08:48 to 09:14 UTC), where the three configurations run side by side (signoff/maarc.toml at `-j 8`,
+the two drawn blocks' at `-j 2` each), so the machine carries up to 12 jobs and one run is slower than on a quiet machine.
+Each time is that of the run's folder, from its first file to its last. ramp_dac, ramp_ota and comparator_core are
+extracted, with merged fingers, in every bench.
 
 | Configuration | Bench or check | Runs in CI | Time of one run | CPU time in CI |
 |---|---|---|---|---|
-| maarc | channel (extracted ramp core) | 3 corners | 18.3 to 18.9 min | 56 min |
-| maarc | ramp | 3 corners and 20 samples | 131 to 463 s | 78 min |
-| maarc | integrator_loop | 3 corners, 2 loads | 4 to 6 s | under 1 min |
-| maarc | comparator_offset | 30 samples at 2 levels, tt | 3 s | 3 min |
-| maarc | comparator_noise | 3 corners | 3 s | under 1 min |
-| maarc | comparator_delay | 3 corners, 3 temperatures | 19 to 21 s | 3 min |
+| maarc | channel | 3 corners | 832 to 852 s (13.9 to 14.2 min) | 42 min |
+| maarc | ramp | 3 corners and 20 samples | 143 to 292 s, samples 116 to 191 s | 57 min |
+| maarc | integrator_loop | 3 corners, 2 loads | 3 to 7 s | under 1 min |
+| maarc | comparator_offset | 30 samples at 2 levels, tt | 3 to 6 s | 4 min |
+| maarc | comparator_noise | 3 corners | 3 to 4 s | under 1 min |
+| maarc | comparator_delay | 3 corners, 3 temperatures | 22 to 26 s | 3 min |
 | maarc | comparator_az_loop | 3 corners | 1 s | under 1 min |
-| maarc | fault column_bias_length | comparator_delay again | 42 s in all | 3 min |
-| ramp_core | DRC of ramp_dac and ramp_ota | 1 | 327 s (11 to 16 s alone) | 5 min |
-| ramp_core | ramp (extracted) | 3 corners | 198 to 443 s | 16 min |
-| ramp_core | fault unit_array_slot | LVS again | 11 s | under 1 min |
-| comparator | DRC of comparator_core | 1 | 120 s (10 s alone) | 2 min |
-| comparator | comparator_delay (extracted) | 3 corners, 3 temperatures | 72 to 121 s | 14 min |
-| Total | | | | 143 min of CPU |
+| maarc | model (block runs, transistor ramp, model) | 3 corners | 238 to 350 s | 14 min |
+| maarc | logic_bench | 1 | 60 s | 1 min |
+| maarc | logic_flow (two threads) | 1 | 222 s | 7 min |
+| maarc | fault column_bias_length | comparator_delay again | 99 s in all | 4 min |
+| maarc | fault latency_short | logic_bench again | 54 s | 1 min |
+| maarc | fault ota_bias_width | model at 3 corners again | 185 to 288 s a corner, 383 s in all | 11 min |
+| ramp_core | DRC, LVS and extraction of ramp_dac and ramp_ota | 1 | 16 s | under 1 min |
+| ramp_core | ramp (extracted) | 3 corners | 136 to 269 s | 10 min |
+| ramp_core | fault unit_array_slot | LVS again | 9 s | under 1 min |
+| comparator | DRC, LVS and extraction of comparator_core | 1 | 22 s | under 1 min |
+| comparator | comparator_delay (extracted) | 3 corners, 3 temperatures | 26 to 41 s | 5 min |
+| Total | | | | about 161 min of CPU |
 
-`.ci/run` took 19 minutes 57 seconds of wall time and 143 CPU-minutes, of which the three channel corners, which run
-side by side, set about 19 minutes. On 2 cores the 143 CPU-minutes would take about 72 minutes, within the 120 minutes
-at which CI is stopped. The channel with five extracted comparators in place of their schematics was still running after
-24 minutes of CPU a corner and was stopped, so the comparator stays on its schematic in signoff/maarc.toml. The crossings
-(`make crossings`, outside CI) take 12.8 minutes of wall time and 24.8 of CPU on two cores, and 24 minutes with the
-channel.
+`.ci/run` took 25 minutes 41 seconds of wall time (1,541 s) and about 161 CPU-minutes. The channel corners set the first
+14 minutes; the model's three corners start as the channel ends and the faults after every row, so the model bench and
+its fault (about 6 minutes each) set the rest. On 2 cores the 161 CPU-minutes would take about 81 minutes, within the
+120 minutes at which CI is stopped. With Magic's fingers unmerged, the channel with five extracted comparators was
+still running after 24 minutes of CPU a corner and was stopped; with merged fingers it takes 14 minutes. The crossings
+(`make crossings`, outside CI) took 9.3 minutes of wall time and 16.5 of CPU on two cores at 07:31 UTC.
 
 The channel deck steps at most 5 ns with reltol 1e-4. It was compared at tt with the same deck at 1 ns (plain ngspice runs
 of the signoff deck with the ramp and the five comparator outputs written out, outside CI; 15 and 24 minutes). Every trip
