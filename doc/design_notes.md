@@ -322,6 +322,10 @@ its fault (about 6 minutes each) set the rest. On 2 cores the 161 CPU-minutes wo
 still running after 24 minutes of CPU a corner and was stopped; with merged fingers it takes 14 minutes. The crossings
 (`make crossings`, outside CI) took 9.3 minutes of wall time and 16.5 of CPU on two cores at 07:31 UTC.
 
+The `.ci/run` of the next commit, 3955ba0, which changed documents, the layout pictures' stamp and the model's start of
+comparisons (folded into one task, with the same draws), gave the same figure for every row and took 22 minutes 21 seconds (1,341 s, 09:28 to
+09:50 UTC).
+
 The channel deck steps at most 5 ns with reltol 1e-4. It was compared at tt with the same deck at 1 ns (plain ngspice runs
 of the signoff deck with the ramp and the five comparator outputs written out, outside CI; 15 and 24 minutes). Every trip
 time of both rows agreed within 0.1 ns, and the codes were the same. During both conversions the ramp agreed within 5 uV at
