@@ -4,7 +4,6 @@
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -13,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from maarc import pattern  # noqa: E402
-from maarc.measure.common import MeasureError, run  # noqa: E402
+from maarc.measure.common import MeasureError, run, tool  # noqa: E402
 
 SEQUENCER = ROOT / "rtl" / "maarc_sequencer.sv"
 SOURCES = ["rtl/maarc_sequencer.sv", "rtl/maarc_column_latch.sv", "model/maarc_channel.sv", "benches/logic_bench.sv"]
@@ -68,13 +67,6 @@ def parse_summary(text):
     if checks == 0:
         raise MeasureError("the testbench made no checks")
     return failures, unknown
-
-
-def tool(name):
-    path = shutil.which(name)
-    if not path:
-        raise MeasureError(f"{name} is not on PATH")
-    return path
 
 
 def make_parameters(folder):

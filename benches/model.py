@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 """Model bench: block simulations, the transistor ramp and the channel model."""
 
-import math
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -17,10 +15,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model_blocks  # noqa: E402
+from logic_bench import default_latency  # noqa: E402
 import ramp  # noqa: E402
 from maarc import pattern  # noqa: E402
 from maarc.measure import model, ramp_error  # noqa: E402
-from maarc.measure.common import MeasureError, run, run_deck  # noqa: E402
+from maarc.measure.common import TRANSIENT_ERRORS, MeasureError, log_value, run, run_deck, tool  # noqa: E402
 
 SOURCES = ["rtl/maarc_sequencer.sv", "rtl/maarc_column_latch.sv", "model/maarc_channel.sv", "benches/model_top.sv"]
 PERIOD = ramp_error.PERIOD_S
@@ -38,21 +37,6 @@ MODEL_SEED = 1
 # Linear-mode check of the transition levels
 LINEAR_COLUMNS = 512
 LINEAR_SEED = 4_095
-
-
-def default_latency():
-    text = (ROOT / "rtl" / "maarc_sequencer.sv").read_text()
-    found = re.findall(r"\bDEFAULT_LATENCY\s*=\s*3'd([0-7])\b", text)
-    if len(found) != 1:
-        raise MeasureError(f"maarc_sequencer.sv holds {len(found)} DEFAULT_LATENCY settings")
-    return int(found[0])
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise MeasureError(f"{name} is not on PATH")
-    return path
 
 
 def compile_model(image, columns):
@@ -193,9 +177,8 @@ def main():
     values = model_blocks.make(params, folder / "blocks")
 
     # transistor ramp with the ramp bench's deck and trim
-    errors = (r"^\s*error", r"timestep too small", r"simulation\(s\) aborted", r"no convergence")
-    log = run_deck("ramp", ramp.deck(os.environ, "3n", ""), errors)
-    trim = ramp.last_value(log, "trim")
+    log = run_deck("ramp", ramp.deck(os.environ, "3n", ""), TRANSIENT_ERRORS)
+    trim = log_value(log, "trim")
     print(f"# IREF trim: transistor ramp {trim:.6f}, model blocks {values['iref_trim']:.6f}")
 
     # model runs

@@ -22,7 +22,6 @@ import io
 import math
 import os
 import pathlib
-import re
 import sys
 import time
 from collections import Counter
@@ -35,12 +34,11 @@ import comparator_noise  # noqa: E402
 import ramp  # noqa: E402
 from maarc import pattern  # noqa: E402
 from maarc.measure import noise  # noqa: E402
-from maarc.measure.common import MeasureError, read_columns, run, run_deck  # noqa: E402
+from maarc.measure.common import TRANSIENT_ERRORS, MeasureError, log_value, read_columns, run, run_deck  # noqa: E402
 
 OFFSET_LEVELS = (0.05, 0.95)
 LAG_BAND = (1e3, 20e3)
 RAMP_BELOW_TOP = 0.5
-ERRORS = (r"^\s*error", r"timestep too small", r"simulation\(s\) aborted", r"no convergence")
 KEYS = ("c_int", "i_group0", "i_group1", "i_group2", "i_group3", "iref_trim", "current_trim", "lag_s",
         "integrator_gain", "vtop", "offset_low_v", "offset_high_v", "offset_low_level_v", "offset_high_level_v",
         "delay_s", "noise_v")
@@ -195,20 +193,6 @@ def environment():
     return values
 
 
-def value_of(log, name):
-    """Last 'name = number' line of an ngspice log."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M | re.I)
-    if not found:
-        raise MeasureError(f"the log has no {name}")
-    try:
-        value = float(found[-1])
-    except ValueError:
-        raise MeasureError(f"{name} reads {found[-1]}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is {value}")
-    return value
-
-
 def dac_blocks(env):
     """DAC group currents, C_int, VTOP and the trim from one DC run."""
     widths = pattern.widths("-6db")
@@ -217,19 +201,19 @@ def dac_blocks(env):
     text = DAC_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
                            supplies=supplies, controls=ramp.controls(widths, env["vddd"]),
                            dc_passes=ramp.dc_trim(counts, env["vddd"]), widest=max(counts))
-    log = run_deck("model_dac", text, ERRORS)
+    log = run_deck("model_dac", text, TRANSIENT_ERRORS)
 
     currents = ramp.dac_currents(log)
     if len(currents) < 15:
         raise MeasureError(f"the idac table has {len(currents)} codes")
-    correction = value_of(log, "correction")
+    correction = log_value(log, "correction")
     if abs(correction - 1) > 1e-5:
         raise MeasureError(f"the last DC pass still corrects the trim by {correction:.7f}")
     found = {
-        "c_int": value_of(log, "cint"),
-        "iref_trim": value_of(log, "trim"),
-        "current_trim": value_of(log, "current_trim"),
-        "vtop": value_of(log, "vtop_level"),
+        "c_int": log_value(log, "cint"),
+        "iref_trim": log_value(log, "trim"),
+        "current_trim": log_value(log, "current_trim"),
+        "vtop": log_value(log, "vtop_level"),
     }
     for bit in range(4):
         found[f"i_group{bit}"] = currents[1 << bit]
@@ -280,7 +264,7 @@ def lag_blocks(env, c_int):
     supplies = SUPPLIES.format(vdd=env["vdd"], vddd=env["vddd"], iref=ramp.IREF)
     text = LAG_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
                            supplies=supplies, vdd=env["vdd"], below=-RAMP_BELOW_TOP, rest_resistance=f"{10e3 / 59:.6g}")
-    run_deck("model_lag", text, ERRORS)
+    run_deck("model_lag", text, TRANSIENT_ERRORS)
     rows = read_columns("integrator_ac.txt", count=3)
     lag, gain, spread = lag_fit(*zip(*rows), c_int)
     print(f"# integrator at the conversion load, ramp {RAMP_BELOW_TOP} V below VTOP: lag {lag * 1e9:.3f} ns "
@@ -310,19 +294,19 @@ def comparator_blocks(env):
     # systematic offset near both ends of the window
     for key, level in zip(("low", "high"), OFFSET_LEVELS):
         deck = signoff_deck("comparator_offset", env, [(".param dv=0.05", f".param dv={level}")])
-        log = run_deck(f"model_offset_{key}", deck, ERRORS)
-        if value_of(log, "low_before") > env["vddd"] / 2:
+        log = run_deck(f"model_offset_{key}", deck, TRANSIENT_ERRORS)
+        if log_value(log, "low_before") > env["vddd"] / 2:
             raise MeasureError(f"the comparator is tripped before the crossing at dv {level} V")
-        found[f"offset_{key}_v"] = value_of(log, "offset_mv") * 1e-3
+        found[f"offset_{key}_v"] = log_value(log, "offset_mv") * 1e-3
         found[f"offset_{key}_level_v"] = level
     print(f"# offset {found['offset_low_v'] * 1e3:+.4f} mV at {OFFSET_LEVELS[0]} V, "
           f"{found['offset_high_v'] * 1e3:+.4f} mV at {OFFSET_LEVELS[1]} V")
 
     # delay at 244 uV overdrive
-    log = run_deck("model_delay", signoff_deck("comparator_delay", env), ERRORS)
-    if value_of(log, "low_before") > env["vddd"] / 2:
+    log = run_deck("model_delay", signoff_deck("comparator_delay", env), TRANSIENT_ERRORS)
+    if log_value(log, "low_before") > env["vddd"] / 2:
         raise MeasureError("the comparator is tripped before the delay step")
-    found["delay_s"] = value_of(log, "delay_ns") * 1e-9
+    found["delay_s"] = log_value(log, "delay_ns") * 1e-9
     if not found["delay_s"] > 0:
         raise MeasureError(f"delay of {found['delay_s'] * 1e9:.3f} ns")
     print(f"# delay {found['delay_s'] * 1e9:.3f} ns")
@@ -344,7 +328,7 @@ def comparator_blocks(env):
         status = noise.main(arguments)
     if status != 0:
         raise MeasureError(f"the noise measurement returned {status}")
-    found["noise_v"] = value_of(printed.getvalue(), "noise_uv") * 1e-6
+    found["noise_v"] = log_value(printed.getvalue(), "noise_uv") * 1e-6
     print(f"# noise {found['noise_v'] * 1e6:.2f} uV rms, an estimate from .noise")
     return found
 

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from maarc import pattern  # noqa: E402
 from maarc.measure import ramp_error  # noqa: E402
-from maarc.measure.common import MeasureError, run, run_deck  # noqa: E402
+from maarc.measure.common import TRANSIENT_ERRORS, MeasureError, log_value, run, run_deck  # noqa: E402
 
 PERIOD = ramp_error.PERIOD_S
 LSB = ramp_error.LSB_V
@@ -251,13 +251,6 @@ def deck(env, step, reltol):
         dc_passes=passes, step=step, stop=f"{END_CLOCK * PERIOD:.6g}")
 
 
-def last_value(log, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
-    if not found:
-        raise MeasureError(f"ramp.log has no {name}")
-    return float(found[-1])
-
-
 def dac_currents(log):
     """DAC current by code from the last idac table of the DC run."""
     tables = re.findall(r"^Index\s+idac\s*\n-+\n((?:\d+\s+\S+\s*\n)+)", log, re.M)
@@ -280,13 +273,12 @@ def main():
     print(f"# corner {env.get('SIGNOFF_CORNER')}, {env['SIGNOFF_VDD']} V, {env.get('SIGNOFF_TEMP')} C, "
           f"seed {env.get('SIGNOFF_SEED')}, step {args.step}, reltol {args.reltol or 'default'}", flush=True)
 
-    errors = (r"^\s*error", r"timestep too small", r"simulation\(s\) aborted", r"no convergence")
-    log = run_deck("ramp", deck(env, args.step, args.reltol), errors)
+    log = run_deck("ramp", deck(env, args.step, args.reltol), TRANSIENT_ERRORS)
 
     # trim and DAC figures from the DC run
-    trim = last_value(log, "trim")
-    cint = last_value(log, "cint")
-    correction = last_value(log, "correction")
+    trim = log_value(log, "trim")
+    cint = log_value(log, "cint")
+    correction = log_value(log, "correction")
     if abs(correction - 1) > 1e-5:
         raise MeasureError(f"the last DC pass still corrects the trim by {correction:.7f}")
     times = [float(value) for value in re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)]

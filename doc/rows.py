@@ -60,10 +60,6 @@ def condition(where):
     return re.sub(r",?\s*(sigma of|every one of|worst of)? ?\d+ samples?.*$", "", rest).strip(" ,")
 
 
-def worse(spec, a, b):
-    return max(a, b) if "max" in spec else min(a, b)
-
-
 def text(value):
     if value == 0:
         return "0"
@@ -143,10 +139,7 @@ def datasheet_table(table, run):
             typical = [f"{text(min(v for _, v in at_tt))} to {text(max(v for _, v in at_tt))}"]
         else:
             typical = [f"{text(value)}{(' at ' + condition(where)) if condition(where) else ''}" for where, value in at_tt]
-        worst = values[0]
-        for item in values[1:]:
-            if worse(spec, item[1], worst[1]) == item[1] and item[1] != worst[1]:
-                worst = item
+        worst = (max if "max" in spec else min)(values, key=lambda item: item[1])
         sample = "none run"
         if entry["sample"]:
             value, folder = entry["sample"]

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from maarc import pattern
-from maarc.measure import model
+from maarc.measure import common, model
 from maarc.measure.common import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -236,11 +236,11 @@ def test_lag_fit_known_answer():
 
 def test_log_values_must_be_found_and_numeric():
     log = "trim = 9.6e-01\ncint = failed\n"
-    assert model_blocks.value_of(log, "trim") == pytest.approx(0.96)
+    assert common.log_value(log, "trim") == pytest.approx(0.96)
     with pytest.raises(MeasureError):
-        model_blocks.value_of(log, "cint")
+        common.log_value(log, "cint")
     with pytest.raises(MeasureError):
-        model_blocks.value_of(log, "delay_ns")
+        common.log_value(log, "delay_ns")
 
 
 # Model in Icarus

@@ -3,13 +3,40 @@
 import math
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time
 
 
+# What an ngspice log of a long transient or DC run shows when the run went wrong
+TRANSIENT_ERRORS = (r"^\s*error", r"timestep too small", r"simulation\(s\) aborted", r"no convergence")
+
+
 class MeasureError(Exception):
     """A measurement that cannot be made from its input."""
+
+
+def tool(name):
+    """Path of a program on PATH."""
+    path = shutil.which(name)
+    if not path:
+        raise MeasureError(f"{name} is not on PATH")
+    return path
+
+
+def log_value(log, name):
+    """Last 'name = number' line of an ngspice log."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M | re.I)
+    if not found:
+        raise MeasureError(f"the log has no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{name} reads {found[-1]}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is {value}")
+    return value
 
 
 def read_columns(path, count=None):
