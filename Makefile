@@ -28,6 +28,7 @@ layout:
 	$(PYTHON) layout/comparator.py
 	signoff extract layout/extract.toml $(DRAWN)
 	for cell in $(DRAWN); do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/layout/$$cell.merged.spice || exit 1; done
+	$(PYTHON) layout/wiring.py build/layout/comparator_core.merged.spice GP/GM G2/G2R D2/D2R D2S/D2RS X/XB
 
 # the PNGs in doc/img, from the same scripts
 images:
@@ -54,7 +55,7 @@ tables:
 	$(PYTHON) -m maarc.sizing.gmid
 	$(PYTHON) -m maarc.sizing.delay
 
-# the channel at typical: the ten codes, their ideal levels and the code error in steps
+# the channel at typical: the fourteen codes, their ideal levels, the code error in steps and the margins
 channel: rtl layout
 	signoff sim signoff/maarc.toml channel --corner tt
 

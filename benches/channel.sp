@@ -1,4 +1,4 @@
-MAARC channel bench: two -6 dB rows, five transistor columns and a flat field
+MAARC channel bench: two -6 dB rows, seven transistor columns and a flat field
 .include $ROOT/cells/ramp_gen.spice
 .include $ROOT/cells/comparator.spice
 .include $ROOT/cells/channel.spice
@@ -15,17 +15,20 @@ MAARC channel bench: two -6 dB rows, five transistor columns and a flat field
 * VTOP and VCM are 18/33 and 13/33 of VDDA in bias_gen
 .param vtop_ic={vdd*18/33} vcm_ic={vdd*13/33}
 
-* row 1: one level in each width region, at 0.1 or 0.9 of its step
-.param d10=50.9 d11=398.4 d12=1232.3 d13=2454.1 d14=3899.6
-* row 2: the bottom, the top and past full scale
-.param d20=0 d21=4.9 d22=4056.4 d23=4095.5 d24=4200
-* the other 59 columns: dark in row 1, bright in row 2
+* row 1: one level in each width region, at 0.1 or 0.9 of its step, and two at 0.02 of a step
+.param d10=50.9 d11=398.4 d12=1232.3 d13=2454.1 d14=3899.6 d15=30.02 d16=3999.28
+* row 2: the bottom, the top and past full scale, and two at 0.98 of a step
+* 3914.72 LSB lies 14.72 LSB above the flat field, so that column trips about a clock after the load.
+.param d20=0 d21=4.9 d22=4056.4 d23=4095.5 d24=4200 d25=60.98 d26=3914.72
+* the other columns, as many as column_load stands for: dark in row 1, bright in row 2
+.param load_columns=57
 .param dl1=50 dl2=3900
 
 * supplies, one source for each power figure
 vdda vdda 0 {vdd}
 vdda_col vdda_col 0 {vdd}
 vdda_load vdda_load 0 {vdd}
+vddd_load vddd_load 0 {vddd}
 vdda_trim vdda_trim 0 {vdd}
 vddd vddd 0 {vddd}
 vddd_col vddd_col 0 {vddd}
@@ -43,21 +46,24 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {2.25*tclk} 0 {2.25*tclk+1n} {vddd})
 rrst rst_src rst_n 1k
 
-* START held high, mode 0 (-6 dB), LATENCY 4
+* START held high, mode 0 (-6 dB), LATENCY in binary on lat2 to lat0
+.param latency=4
 rstart start vdig 1k
 rmode1 mode1 0 1k
 rmode0 mode0 0 1k
-rlat2 lat2 vdig 1k
-rlat1 lat1 0 1k
-rlat0 lat0 0 1k
+vlat2 lat2 0 {vddd*floor(latency/4)}
+vlat1 lat1 0 {vddd*(floor(latency/2) - 2*floor(latency/4))}
+vlat0 lat0 0 {vddd*(latency - 2*floor(latency/2))}
 
 * sequencer and column latches in Icarus
-abridge_in [clk rst_n start mode1 mode0 lat2 lat1 lat0 trip_n4 trip_n3 trip_n2 trip_n1 trip_n0]
-+ [dclk drst_n dstart dmode1 dmode0 dlat2 dlat1 dlat0 dtrip4 dtrip3 dtrip2 dtrip1 dtrip0] to_digital
+abridge_in [clk rst_n start mode1 mode0 lat2 lat1 lat0 trip_n6 trip_n5 trip_n4 trip_n3 trip_n2 trip_n1 trip_n0]
++ [dclk drst_n dstart dmode1 dmode0 dlat2 dlat1 dlat0 dtrip6 dtrip5 dtrip4 dtrip3 dtrip2 dtrip1 dtrip0] to_digital
 * one threshold, since a clock that passes through an unknown level gives Icarus two posedges
 .model to_digital adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=100p fall_delay=100p)
-alogic [dclk drst_n dstart dmode1 dmode0 dlat2 dlat1 dlat0 dtrip4 dtrip3 dtrip2 dtrip1 dtrip0]
+alogic [dclk drst_n dstart dmode1 dmode0 dlat2 dlat1 dlat0 dtrip6 dtrip5 dtrip4 dtrip3 dtrip2 dtrip1 dtrip0]
 + [ddac3 ddac2 ddac1 ddac0 dramp_rst daz_in daz_out dpix_rst dpix_tx
++ dc6_11 dc6_10 dc6_9 dc6_8 dc6_7 dc6_6 dc6_5 dc6_4 dc6_3 dc6_2 dc6_1 dc6_0
++ dc5_11 dc5_10 dc5_9 dc5_8 dc5_7 dc5_6 dc5_5 dc5_4 dc5_3 dc5_2 dc5_1 dc5_0
 + dc4_11 dc4_10 dc4_9 dc4_8 dc4_7 dc4_6 dc4_5 dc4_4 dc4_3 dc4_2 dc4_1 dc4_0
 + dc3_11 dc3_10 dc3_9 dc3_8 dc3_7 dc3_6 dc3_5 dc3_4 dc3_3 dc3_2 dc3_1 dc3_0
 + dc2_11 dc2_10 dc2_9 dc2_8 dc2_7 dc2_6 dc2_5 dc2_4 dc2_3 dc2_2 dc2_1 dc2_0
@@ -77,8 +83,8 @@ xbufi az_in saz_in vdig 0 sg13g2_buf_1
 xbufo az_out saz_out vdig 0 sg13g2_buf_1
 
 * the channel
-xdut vdda vdda_col vdda_load 0 vddd vddd_col 0 ibias iref pix0 pix1 pix2 pix3 pix4 pixl
-+ dac0 dac1 dac2 dac3 ramp_rst az_in az_out trip0 trip1 trip2 trip3 trip4 ramp channel
+xdut vdda vdda_col vdda_load 0 vddd vddd_col vddd_load 0 ibias iref pix0 pix1 pix2 pix3 pix4 pix5 pix6 pixl
++ dac0 dac1 dac2 dac3 ramp_rst az_in az_out trip0 trip1 trip2 trip3 trip4 trip5 trip6 ramp channel
 
 * comparator outputs through kit inverters to the bridge
 xinv0 trip_n0 trip0 vdig 0 sg13g2_inv_1
@@ -86,6 +92,8 @@ xinv1 trip_n1 trip1 vdig 0 sg13g2_inv_1
 xinv2 trip_n2 trip2 vdig 0 sg13g2_inv_1
 xinv3 trip_n3 trip3 vdig 0 sg13g2_inv_1
 xinv4 trip_n4 trip4 vdig 0 sg13g2_inv_1
+xinv5 trip_n5 trip5 vdig 0 sg13g2_inv_1
+xinv6 trip_n6 trip6 vdig 0 sg13g2_inv_1
 
 * pixel source follower: reset level with its release step, then the signal over the transfer
 .subckt pixel line d1=0 d2=0 rout=10k cline=1p
@@ -103,8 +111,10 @@ xpix1 pix1 pixel d1={d11} d2={d21}
 xpix2 pix2 pixel d1={d12} d2={d22}
 xpix3 pix3 pixel d1={d13} d2={d23}
 xpix4 pix4 pixel d1={d14} d2={d24}
-* 59 lines in parallel
-xpixl pixl pixel d1={dl1} d2={dl2} rout={10k/59} cline=59p
+xpix5 pix5 pixel d1={d15} d2={d25}
+xpix6 pix6 pixel d1={d16} d2={d26}
+* the load's lines in parallel
+xpixl pixl pixel d1={dl1} d2={dl2} rout={10k/load_columns} cline={load_columns*1e-12}
 
 * trim: IREF is 0.98 uA scaled so that the fall from the first step to code 4083 is 4083 LSB, that is, so
 * that a unit carries LSB * C_int / T. The unit current comes from the operating point of a trim copy of
@@ -121,12 +131,16 @@ xtrim vdda_trim 0 irtrim trimtop trimh triml trimh triml trimh triml trimh triml
 .param cint_kit={cap_carea*81.6*81.6 + 40e-18*4*81.6}
 
 * captured codes as levels for the measures
-abridge_code [dc4_11 dc4_10 dc4_9 dc4_8 dc4_7 dc4_6 dc4_5 dc4_4 dc4_3 dc4_2 dc4_1 dc4_0
+abridge_code [dc6_11 dc6_10 dc6_9 dc6_8 dc6_7 dc6_6 dc6_5 dc6_4 dc6_3 dc6_2 dc6_1 dc6_0
++ dc5_11 dc5_10 dc5_9 dc5_8 dc5_7 dc5_6 dc5_5 dc5_4 dc5_3 dc5_2 dc5_1 dc5_0
++ dc4_11 dc4_10 dc4_9 dc4_8 dc4_7 dc4_6 dc4_5 dc4_4 dc4_3 dc4_2 dc4_1 dc4_0
 + dc3_11 dc3_10 dc3_9 dc3_8 dc3_7 dc3_6 dc3_5 dc3_4 dc3_3 dc3_2 dc3_1 dc3_0
 + dc2_11 dc2_10 dc2_9 dc2_8 dc2_7 dc2_6 dc2_5 dc2_4 dc2_3 dc2_2 dc2_1 dc2_0
 + dc1_11 dc1_10 dc1_9 dc1_8 dc1_7 dc1_6 dc1_5 dc1_4 dc1_3 dc1_2 dc1_1 dc1_0
 + dc0_11 dc0_10 dc0_9 dc0_8 dc0_7 dc0_6 dc0_5 dc0_4 dc0_3 dc0_2 dc0_1 dc0_0]
-+ [c4_11 c4_10 c4_9 c4_8 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0
++ [c6_11 c6_10 c6_9 c6_8 c6_7 c6_6 c6_5 c6_4 c6_3 c6_2 c6_1 c6_0
++ c5_11 c5_10 c5_9 c5_8 c5_7 c5_6 c5_5 c5_4 c5_3 c5_2 c5_1 c5_0
++ c4_11 c4_10 c4_9 c4_8 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0
 + c3_11 c3_10 c3_9 c3_8 c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0
 + c2_11 c2_10 c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
 + c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
@@ -141,6 +155,8 @@ xcode1 code1 c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 code_
 xcode2 code2 c2_11 c2_10 c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 code_value
 xcode3 code3 c3_11 c3_10 c3_9 c3_8 c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0 code_value
 xcode4 code4 c4_11 c4_10 c4_9 c4_8 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 code_value
+xcode5 code5 c5_11 c5_10 c5_9 c5_8 c5_7 c5_6 c5_5 c5_4 c5_3 c5_2 c5_1 c5_0 code_value
+xcode6 code6 c6_11 c6_10 c6_9 c6_8 c6_7 c6_6 c6_5 c6_4 c6_3 c6_2 c6_1 c6_0 code_value
 
 * start as a previous row leaves the channel: the ramp and its virtual ground at VTOP and the released
 * gates at VCM, since the op sees the logic before its reset, and
@@ -148,12 +164,15 @@ xcode4 code4 c4_11 c4_10 c4_9 c4_8 c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 code_
 .ic v(ramp)={vtop_ic} v(xdut.xramp.vg)={vtop_ic}
 .ic v(xdut.xcol0.gp)={vcm_ic} v(xdut.xcol0.gm)={vcm_ic} v(xdut.xcol1.gp)={vcm_ic} v(xdut.xcol1.gm)={vcm_ic}
 .ic v(xdut.xcol2.gp)={vcm_ic} v(xdut.xcol2.gm)={vcm_ic} v(xdut.xcol3.gp)={vcm_ic} v(xdut.xcol3.gm)={vcm_ic}
-.ic v(xdut.xcol4.gp)={vcm_ic} v(xdut.xcol4.gm)={vcm_ic} v(xdut.xrest.gp)={vcm_ic} v(xdut.xrest.gm)={vcm_ic}
+.ic v(xdut.xcol4.gp)={vcm_ic} v(xdut.xcol4.gm)={vcm_ic} v(xdut.xcol5.gp)={vcm_ic} v(xdut.xcol5.gm)={vcm_ic}
+.ic v(xdut.xcol6.gp)={vcm_ic} v(xdut.xcol6.gm)={vcm_ic} v(xdut.xrest.gp)={vcm_ic} v(xdut.xrest.gm)={vcm_ic}
 
 * values that the control section reads
-.csparam t0={t0} tclk={tclk} trow={trow} lsb={lsb} cint_kit={cint_kit}
-.csparam d10={d10} d11={d11} d12={d12} d13={d13} d14={d14}
-.csparam d20={d20} d21={d21} d22={d22} d23={d23} d24={d24}
+* The bridge threshold goes in on its own, because after the run the name vddd reads the supply node.
+.csparam threshold={vddd/2}
+.csparam t0={t0} tclk={tclk} trow={trow} lsb={lsb} cint_kit={cint_kit} latency={latency}
+.csparam d10={d10} d11={d11} d12={d12} d13={d13} d14={d14} d15={d15} d16={d16}
+.csparam d20={d20} d21={d21} d22={d22} d23={d23} d24={d24} d25={d25} d26={d26}
 
 .control
 tran 5n 62.4u
@@ -162,45 +181,56 @@ let unit_current = i_trim/15
 let trim_found = lsb*cint_kit/tclk/unit_current
 print unit_current trim_found
 
+* timing that the code error reads
+let clock_period = tclk
+print clock_period
+print latency
+
 * ideal levels; the code error clips them to the code range
-let ideal_r1_c0 = d10
-let ideal_r1_c1 = d11
-let ideal_r1_c2 = d12
-let ideal_r1_c3 = d13
-let ideal_r1_c4 = d14
-let ideal_r2_c0 = d20
-let ideal_r2_c1 = d21
-let ideal_r2_c2 = d22
-let ideal_r2_c3 = d23
-let ideal_r2_c4 = d24
-print ideal_r1_c0 ideal_r1_c1 ideal_r1_c2 ideal_r1_c3 ideal_r1_c4
-print ideal_r2_c0 ideal_r2_c1 ideal_r2_c2 ideal_r2_c3 ideal_r2_c4
+foreach c 0 1 2 3 4 5 6
+  let ideal_r1_c$c = d1$c
+  let ideal_r2_c$c = d2$c
+  print ideal_r1_c$c ideal_r2_c$c
+end
 
 * codes: row 1 is read during row 2, row 2 after its own tail
 let t_read1 = t0 + trow + 400*tclk
 let t_read2 = t0 + 2*trow + 8*tclk
-meas tran code_r1_c0 find v(code0) at=$&t_read1
-meas tran code_r1_c1 find v(code1) at=$&t_read1
-meas tran code_r1_c2 find v(code2) at=$&t_read1
-meas tran code_r1_c3 find v(code3) at=$&t_read1
-meas tran code_r1_c4 find v(code4) at=$&t_read1
-meas tran code_r2_c0 find v(code0) at=$&t_read2
-meas tran code_r2_c1 find v(code1) at=$&t_read2
-meas tran code_r2_c2 find v(code2) at=$&t_read2
-meas tran code_r2_c3 find v(code3) at=$&t_read2
-meas tran code_r2_c4 find v(code4) at=$&t_read2
+foreach c 0 1 2 3 4 5 6
+  meas tran code_r1_c$c find v(code$c) at=$&t_read1
+  meas tran code_r2_c$c find v(code$c) at=$&t_read2
+end
 
-* trip times after each row's conversion start, for comparing simulator settings
-let t_conv1 = t0 + 157*tclk
-let t_conv2 = t0 + trow + 157*tclk
-meas tran trip_r1_c0 when v(trip_n0)=0.5 fall=1 td=$&t_conv1
-meas tran trip_r1_c1 when v(trip_n1)=0.5 fall=1 td=$&t_conv1
-meas tran trip_r1_c2 when v(trip_n2)=0.5 fall=1 td=$&t_conv1
-meas tran trip_r1_c3 when v(trip_n3)=0.5 fall=1 td=$&t_conv1
-meas tran trip_r1_c4 when v(trip_n4)=0.5 fall=1 td=$&t_conv1
-meas tran trip_r2_c1 when v(trip_n1)=0.5 fall=1 td=$&t_conv2
-meas tran trip_r2_c2 when v(trip_n2)=0.5 fall=1 td=$&t_conv2
-meas tran trip_r2_c3 when v(trip_n3)=0.5 fall=1 td=$&t_conv2
+* the clock edge that starts each row's conversion, at the bridge threshold
+let t_before1 = t0 + 156.75*tclk
+let t_before2 = t0 + trow + 156.75*tclk
+meas tran edge_r1 when v(clk)=$&threshold rise=1 td=$&t_before1
+meas tran edge_r2 when v(clk)=$&threshold rise=1 td=$&t_before2
+
+* trip times at the bridge threshold, watched from row clock 150, after the pixel transfer
+* A column already tripped there, as one at 0 LSB may be, is given the watch's start, which lies
+* before the capture window and so reads the first code as the latch does. The column at 4200 LSB
+* lies past the last step and is left out.
+let t_watch1 = t0 + 150.5*tclk
+let t_watch2 = t0 + trow + 150.5*tclk
+foreach c 0 1 2 3 4 5 6
+  meas tran watch_r1_c$c find v(trip_n$c) at=$&t_watch1
+  if watch_r1_c$c < threshold
+    let trip_r1_c$c = t_watch1
+    print trip_r1_c$c
+  else
+    meas tran trip_r1_c$c when v(trip_n$c)=$&threshold fall=1 td=$&t_watch1
+  end
+end
+foreach c 0 1 2 3 5 6
+  meas tran watch_r2_c$c find v(trip_n$c) at=$&t_watch2
+  if watch_r2_c$c < threshold
+    let trip_r2_c$c = t_watch2
+    print trip_r2_c$c
+  else
+    meas tran trip_r2_c$c when v(trip_n$c)=$&threshold fall=1 td=$&t_watch2
+  end
+end
 
 * ramp drift in row 2 from the release of stage 2 to the first step, which every column reads as offset
 let t_az_out = t0 + trow + 122*tclk
@@ -211,7 +241,7 @@ let ramp_drift_uv = (ramp_at_start - ramp_at_release)*1e6
 print ramp_drift_uv
 
 * power over the second row: the ramp generator with bias_gen and level_up (VDDA, VDDD, IBIAS and
-* IREF pins), and one column (comparator on VDDA and its inverter on VDDD, the average of five)
+* IREF pins), and one column (comparator on VDDA and its inverter on VDDD, the average of seven)
 let t_from = t0 + trow
 let t_to = t0 + 2*trow
 meas tran i_ramp_a avg i(vdda) from=$&t_from to=$&t_to
@@ -223,7 +253,7 @@ meas tran v_d avg v(vddd) from=$&t_from to=$&t_to
 meas tran v_ibias avg v(ibias) from=$&t_from to=$&t_to
 meas tran v_iref avg v(iref) from=$&t_from to=$&t_to
 let ramp_power_mw = (-i_ramp_a*v_a - i_ramp_d*v_d + 10e-6*v_ibias + 0.98e-6*trim_found*v_iref)*1e3
-let column_power_uw = (-i_col_a*v_a - i_col_d*v_d)/5*1e6
+let column_power_uw = (-i_col_a*v_a - i_col_d*v_d)/7*1e6
 print ramp_power_mw column_power_uw
 .endc
 

@@ -44,14 +44,18 @@ rholdm GM VCM 1e12 noisy=0
 xload TRIP_N OUT VDDD 0 sg13g2_inv_1
 """
 
+# The stored quantity is the difference of the two coupling capacitors' voltages, which noiseless
+# controlled sources form as one node.
 STORED = """comparator noise stored at the stage 2 release
 {front}
-* stage 2 switch closed
+* stage 2 switches closed
 vazo AZ_OUT 0 {vdd}
-xdut VDDA 0 VDDD 0 INP INM VCM VBP AZ_IN AZ_OUT OUT D2 D2 GP GM G2 comparator_core
+xdut VDDA 0 VDDD 0 INP INM VCM VBP AZ_IN AZ_OUT OUT D2 D2 D2R D2R GP GM G2 G2R X XB comparator_core
+estored_a STORED_A 0 X G2 1
+estored STORED STORED_A G2R XB 1
 
 .control
-noise v(xdut.X, G2) vramp dec 50 1 10g 1
+noise v(STORED) vramp dec 50 1 10g 1
 setplot noise1
 set filetype=ascii
 write noise_stored.raw
@@ -61,16 +65,19 @@ print all
 .end
 """
 
-# G2 is held at D2 by a noiseless resistor, whose pole lies near 50 Hz, far under 1/hold.
+# G2 and G2R are held at their drains by noiseless resistors, whose poles lie near 50 Hz, far under 1/hold.
+# The output is D3, the node whose crossing of MB decides, so the noise is band-limited by the whole
+# linear chain as it is at a slow crossing; D2 alone would count noise that stage 3 never passes.
 COMPARE = """comparator noise during comparison
 {front}
-* stage 2 switch open
+* stage 2 switches open
 vazo AZ_OUT 0 0
 rhold2 G2 D2 1e12 noisy=0
-xdut VDDA 0 VDDD 0 INP INM VCM VBP AZ_IN AZ_OUT OUT D2 D2 GP GM G2 comparator_core
+rhold2r G2R D2R 1e12 noisy=0
+xdut VDDA 0 VDDD 0 INP INM VCM VBP AZ_IN AZ_OUT OUT D2 D2 D2R D2R GP GM G2 G2R X XB comparator_core
 
 .control
-noise v(D2) vramp dec 50 1 10g 1
+noise v(xdut.D3) vramp dec 50 1 10g 1
 setplot noise1
 set filetype=ascii
 write noise_compare.raw
@@ -114,30 +121,32 @@ def main():
 
 
 def roles(text):
-    """Stage 2 loop devices and the three switches of comparator_core, as noise path fragments.
+    """Stage 2 loop devices and the four switches of comparator_core, as noise path fragments.
 
     The schematic names its blocks. An extracted core is flat with numbered devices, so they are told
-    apart by their nets: the input switches are gated by AZ_IN and the stage 2 switch joins D2S, and the
-    stage 2 loop is every device with a terminal on G2, D2S or AZOB, or a drain or source on D2.
+    apart by their nets: the input switches are gated by AZ_IN and the stage 2 switches join D2S or D2RS,
+    and the stage 2 loops are every device with a terminal on G2, G2R, D2S, D2RS, SG or AZOB, or a drain
+    or source on D2 or D2R.
     """
     match = re.search(r"^\.subckt\s+comparator_core\b(.*?)^\.ends", text, re.M | re.S | re.I)
     if not match:
         raise MeasureError("the netlist holds no comparator_core")
     devices = [line.split() for line in match.group(1).splitlines() if line[:1] in ("x", "X")]
     if any(words[0].lower() == "xsp" for words in devices):
-        return ["xdut.xst2", "xdut.xsz", "xdut.xmdum", "xdut.xmaz"], ["xdut.xsp", "xdut.xsm", "xdut.xsz"]
+        stage2 = ["xdut.xst2.", "xdut.xst2r.", "xdut.xsz.", "xdut.xszr.", "xdut.xmaz", "xdut.xmsg"]
+        return stage2, ["xdut.xsp.", "xdut.xsm.", "xdut.xsz.", "xdut.xszr."]
     stage2, switches = [], []
     for words in devices:
-        if len(words) < 6 or not words[5].startswith("sg13_hv_"):
+        if len(words) < 6 or not words[5].startswith("sg13_"):
             continue
         drain, gate, source = (net.lower() for net in words[1:4])
         fragment = f"xdut.{words[0].lower()}."
-        if gate == "az_in" or "d2s" in (drain, source):
+        if gate == "az_in" or {"d2s", "d2rs"} & {drain, source}:
             switches.append(fragment)
-        if {"g2", "d2s", "azob"} & {drain, gate, source} or "d2" in (drain, source):
+        if {"g2", "g2r", "d2s", "d2rs", "sg", "azob"} & {drain, gate, source} or {"d2", "d2r"} & {drain, source}:
             stage2.append(fragment)
-    if len(switches) < 3:
-        raise MeasureError(f"found {len(switches)} of the three switches in the extracted comparator_core")
+    if len(switches) < 4:
+        raise MeasureError(f"found {len(switches)} of the four switches in the extracted comparator_core")
     return stage2, switches
 
 

@@ -2,7 +2,7 @@ MAARC comparator offset after auto-zero
 .include $ROOT/cells/comparator.spice
 
 .param dv=0.05
-.param top=1.8 span=5m
+.param th=1.8 lsb=244.14u tclk=40n
 
 * supplies and bias
 vdda VDDA 0 {vdd}
@@ -17,28 +17,59 @@ vpix PIXS 0 pwl(0 1.6 2.64u 1.6 2.7u {1.6-dv})
 rpix PIXS INP 10k
 xwp INP 0 cparasitic c=1p
 
-* ramp side: fall to 5 mV above the ideal trip point, then cross it at 1 mV/us
-vramp RAMPS 0 pwl(0 {top} 2.8u {top} 3.8u {top-dv+span} 4.4u {top-dv+span} 14.4u {top-dv-span})
-rramp RAMPS INM 1k
-xwm INM 0 cparasitic c=0.2p
+* ramp line: the integrator's output resistance and the conversion load of the other 63 columns
+* (AC run of ramp_gen with five comparators and column_load at tt: 3.2 kOhm and 3.3 to 3.6 pF up to 100 MHz)
+.param rline=3.2k cline=3.3p
+* The crossing runs at the conversion's slowest slope, one LSB a clock, over 3 mV each side.
+.param slope={lsb/tclk} span=3m t1=4u
+.param t2={t1+2*span/slope}
+vramp RAMPS 0 pwl(0 {th} 2.8u {th} 3.8u {th-dv+span} {t1} {th-dv+span} {t2} {th-dv-span})
+rramp RAMPS INM {rline}
+xwm INM 0 cparasitic c={cline}
 
-* auto-zero controls: az_in opens at 2 us with a 2 ns edge through 1 kOhm, az_out ten clocks later
-* through the 1.5 kOhm of its line driver into the line's 1.5 pF, as in the channel
+* auto-zero controls: az_in opens at 2 us with a 2 ns edge, az_out ten clocks later
 vazi AZIS 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
 razi AZIS AZ_IN 1k
 xwi AZ_IN 0 cparasitic c=0.5p
-vazo AZOS 0 pwl(0 {vdd} 2.4u {vdd} 2.4002u 0)
-razo AZOS AZ_OUT 1.5k
+vazo AZOS 0 pwl(0 {vdd} 2.4u {vdd} 2.402u 0)
+razo AZOS AZ_OUT 1k
 xwo AZ_OUT 0 cparasitic c=1.5p
 
 * device and its load
 xdut VDDA 0 VDDD 0 INP INM VCM VBP AZ_IN AZ_OUT OUT comparator
 xload TRIP_N OUT VDDD 0 sg13g2_inv_1
 
-* trip point against the ideal one, positive when the comparator trips early
-.tran 2n 14.4u
-.meas tran low_before find v(OUT) at=4.4u
-.meas tran t_trip when v(OUT)='vddd/2' rise=1 td=4.4u
-.meas tran v_trip find v(INM) when v(OUT)='vddd/2' rise=1 td=4.4u
-.meas tran offset_mv param='(v_trip-(top-dv))*1e3'
+* The static trip point comes from a second fall at 0.1 mV/us, 0.4 mV above to 0.2 mV below the first
+* trip, which the comparator crosses about 0.05 mV late at one LSB a clock.
+.param slow=0.1m/1u
+.param t4={t1+0.6m/slow}
+.csparam th={th} dv={dv} t1={t1} t2={t2} t4={t4} vth={vddd/2}
+
+.control
+save v(INM) v(OUT)
+
+* trip at the slowest conversion slope, positive when the comparator trips early
+tran 2n $&t2
+meas tran low_before find v(OUT) at=$&t1
+meas tran v_trip find v(INM) when v(OUT)=$&vth rise=1 td=$&t1
+let offset_mv = (v_trip - (th - dv))*1e3
+
+* a run that starts tripped measures nothing
+if low_before < $&vth
+  print offset_mv
+end
+
+* the same auto-zero, then a slow fall across that trip
+let v_start = v_trip + 0.4m
+let v_end = v_trip - 0.2m
+let v_top = th
+alter @vramp[pwl] = [ 0 $&v_top 2.8u $&v_top 3.8u $&v_start $&t1 $&v_start $&t4 $&v_end ]
+tran 2n $&t4
+meas tran low_static find v(OUT) at=$&t1
+meas tran v_static find v(INM) when v(OUT)=$&vth rise=1 td=$&t1
+let static_offset_mv = (v_static - (th - dv))*1e3
+if low_static < $&vth
+  print static_offset_mv
+end
+.endc
 .end

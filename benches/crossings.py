@@ -38,13 +38,15 @@ BLOCKS = [
     ]),
     ("comparator", [
         ("comparator_az_loop", MAIN, [], ["phase_margin_deg"]),
-        ("comparator_offset", MAIN, ["--samples", "0", "--at", "dv=0.05,0.95"], ["offset_mv"]),
+        ("comparator_offset", MAIN, ["--samples", "0", "--at", "dv=0.05,0.95"], ["offset_mv", "static_offset_mv"]),
         ("comparator_delay", MAIN, ["--at", "temp={temp}"], ["delay_ns"]),
         ("comparator_noise", MAIN, [], ["noise_uv"]),
+        ("ramp_load", MAIN, ["--at", "level=50,3900"], ["load_change_pf"]),
     ]),
 ]
 CHANNEL = ("channel", [
-    ("channel", ["ss_cold_high", "ff_hot_low"], [], ["code_error_steps", "ramp_power_mw", "column_power_uw"]),
+    ("channel", ["ss_cold_high", "ff_hot_low"], [],
+     ["code_error_steps", "position_margin_clocks", "ramp_power_mw", "column_power_uw"]),
 ])
 
 TRUNCATED = re.compile(r"^(\S+) and \d+ more$")

@@ -64,7 +64,7 @@ xc4 VDDA 0 VDDD 0 PIX RAMP VCM VBP AZ_IN AZ_OUT OUT4 comparator
 vpixl PIXLS 0 2.0
 rpixl PIXLS PIXL {10k/59}
 xwpixl PIXL 0 cparasitic c=59p
-xrest VDDA 0 PIXL RAMP VCM VBP AZ_IN AZ_OUT column_load
+xrest VDDA VDDD 0 PIXL RAMP VCM VBP AZ_IN AZ_OUT column_load
 
 .control
 set wr_singlescale

@@ -168,7 +168,7 @@ xc4 vdda 0 vddd 0 pix ramp vcm vbp az_in az_out out4 comparator
 vpixl pixls 0 2.0
 rpixl pixls pixl {rest_resistance}
 xwpixl pixl 0 cparasitic c=59p
-xrest vdda 0 pixl ramp vcm vbp az_in az_out column_load
+xrest vdda vddd 0 pixl ramp vcm vbp az_in az_out column_load
 
 .control
 save v(ramp) v(vg) v(vtop)

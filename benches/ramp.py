@@ -78,7 +78,7 @@ razo sazo az_out 1k
 
 * five columns with their output inverters, and the other 59
 {columns}
-xrest vdda 0 pixl ramp vcm vbp az_in az_out column_load
+xrest vdda vddd 0 pixl ramp vcm vbp az_in az_out column_load
 
 .control
 save v(ramp) v(vg) v(vtop) v(vcm) i(vhold)

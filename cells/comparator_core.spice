@@ -1,38 +1,69 @@
 * MAARC column comparator core
 
 * preamp, PMOS input pair with NMOS mirror load
-.subckt comparator_preamp VDDA VSSA GP GM VBP X
+.subckt comparator_preamp VDDA VSSA GP GM VBP X XB
 * tail: six copies of the VBP diode (W=2u L=2u), 31 uA
 xmt TAIL VBP VDDA VDDA sg13_hv_pmos w=12u l=2u ng=6
-* input pair: 15.5 uA at 0.65 uA/um, gm 180 uS, gm/ID 11.6 (gmid_hv, pmos L=0.4 to 1)
-* X falls as GM falls below GP, so OUT rises after three inversions
-xm1 X GP TAIL VDDA sg13_hv_pmos w=24u l=0.5u ng=6
-xm2 XB GM TAIL VDDA sg13_hv_pmos w=24u l=0.5u ng=6
+* input pair: 15.5 uA at 0.86 uA/um
+* The pair's gate capacitance moves as the ramp crosses, so 59 columns crossing together moved the
+* ramp's load by 0.70 pF at 24u x 0.5u and 0.45 pF at 18u x 0.4u (ramp_load, tt). A smaller pair
+* is faster but noisier: 12u x 0.6u read 138 uV at ff_hot.
+* X falls as GM falls below GP, and OUT rises
+xm1 X GP TAIL VDDA sg13_hv_pmos w=18u l=0.4u ng=10
+xm2 XB GM TAIL VDDA sg13_hv_pmos w=18u l=0.4u ng=10
 * load: gm/ID 5 at L=3u (gmid_hv, nmos L=2 to 4), so its thermal noise power is 0.43 of the pair's
 * and its flicker noise and mismatch are small; 0.35u fingers everywhere so that X sits at XB
+* The ramp side is the whole diode, so GM sees a gain near 1 and little Miller load.
 xm3 XB XB VSSA VSSA sg13_hv_nmos w=5.6u l=3u ng=16
 xm4 X XB VSSA VSSA sg13_hv_nmos w=5.25u l=3u ng=15
-* One finger of the X side is a diode, which sets the gain near 23 instead of about 80 for the
-* bare mirror. The amplified offset then stays linear and X settles with about 30 ns during auto-zero.
+* One finger of the X side is a diode, which sets the gain near 23. A lower gain is faster, but
+* the noise that stage 3 passes grows as 1/(gain x C_X): two fingers gave 117 uV at ff_hot.
 xm5 X X VSSA VSSA sg13_hv_nmos w=0.35u l=3u ng=1
 .ends comparator_preamp
 
-* common-source gain stage with a VBP copy as load
-.subckt comparator_gain VDDA VSSA IN OUT VBP
-* load: one VBP copy, 5 uA
-xmp OUT VBP VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1
-* 3.7 uA/um, gm/ID 11.6 (gmid_hv, nmos L=0.45); narrow for a small Miller load on G2 and D2
-xmn OUT IN VSSA VSSA sg13_hv_nmos w=1.4u l=0.45u ng=1
-.ends comparator_gain
+* one half of stage 2, common source with a VBP copy as load
+.subckt comparator_half VDDA VSSA G D VBP
+* load: 0.6 of the VBP diode, 3 uA
+xmp D VBP VDDA VDDA sg13_hv_pmos w=1.2u l=2u ng=1
+* gm/ID about 13 at 3 uA (gmid_hv, nmos L=0.45)
+xmn D G VSSA VSSA sg13_hv_nmos w=1.4u l=0.45u ng=1
+* diode share sets the gain near 9, so D2 settles in about 1 ns and the auto-zero loop has one pole
+xmd D D VSSA VSSA sg13_hv_nmos w=0.35u l=1u ng=1
+.ends comparator_half
+
+* stage 3, differential to single ended
+.subckt comparator_stage3 VDDA VSSA INA INB OUT MB VBP
+* tail: two VBP copies, 10 uA
+xmt TAIL VBP VDDA VDDA sg13_hv_pmos w=4u l=2u ng=2
+* small pair for a small Miller load on D2 and D2R; its offset is divided by the first two stages' gain
+* At 1u the delay fell by 0.9 ns, but the noise rose from 106 to 113 uV at ff_hot with the wider band.
+xma OUT INA TAIL VDDA sg13_hv_pmos w=2u l=0.45u ng=1
+xmb MB INB TAIL VDDA sg13_hv_pmos w=2u l=0.45u ng=1
+xmm MB MB VSSA VSSA sg13_hv_nmos w=0.75u l=0.5u ng=1
+xmo OUT MB VSSA VSSA sg13_hv_nmos w=0.75u l=0.5u ng=1
+.ends comparator_stage3
+
+* stage 4 on VDDD, a replica of stage 3's mirror
+* Its NMOS copies the MB diode at the same current density and its load mirrors that copy's
+* current, so it switches exactly where D3 crosses MB. The load sits on VDDD, so D4 swings
+* only to VDDD and the output inverter can be thin oxide.
+.subckt comparator_stage4 VDDD VSSA IN REF OUT
+xms PB REF VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u ng=1
+xmd PB PB VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmp OUT PB VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmn OUT IN VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u ng=1
+.ends comparator_stage4
 
 * auto-zero switch
 .subckt comparator_switch A B AZ VSSA
 xm A AZ B VSSA sg13_hv_nmos w=0.6u l=0.45u ng=1
 .ends comparator_switch
 
-* The stage 2 auto-zero switch meets D2 at its own port (D2S), so a testbench can break the loop there.
-* GP, GM and G2 are ports only so that the noise bench can hold them with its switches open.
-.subckt comparator_core VDDA VSSA VDDD VSSD INP INM VCM VBP AZ_IN AZ_OUT OUT D2 D2S GP GM G2
+* Each stage 2 auto-zero switch meets its drain at a port of its own (D2S, D2RS), so a testbench
+* can break either loop there. GP, GM, G2, G2R, X and XB are ports only so that the noise bench
+* can hold or read them with the switches open.
+.subckt comparator_core VDDA VSSA VDDD VSSD INP INM VCM VBP AZ_IN AZ_OUT OUT D2 D2S D2R D2RS GP GM G2 G2R
++ X XB
 
 * input capacitors, 2 pF each
 xcp INP GP cap_cmim w=36.5u l=36.5u
@@ -42,39 +73,37 @@ xcm INM GM cap_cmim w=36.5u l=36.5u
 xsp GP VCM AZ_IN VSSA comparator_switch
 xsm GM VCM AZ_IN VSSA comparator_switch
 
-* preamp and coupling capacitor
-xpre VDDA VSSA GP GM VBP X comparator_preamp
-* 0.2 pF: the stored noise falls as the preamp gain times the capacitance at X rises, and the
-* auto-zero time constant of X grows with it (comparator_noise and comparator_offset runs)
+* preamp and coupling capacitors
+xpre VDDA VSSA GP GM VBP X XB comparator_preamp
+* 0.2 pF each, top plates on the preamp outputs; the reference half couples from XB, so a drift of
+* the preamp's common level reaches both halves of stage 2 alike
 xcc X G2 cap_cmim w=11.5u l=11.5u
+xccr XB G2R cap_cmim w=11.5u l=11.5u
 
-* stage 2 with gate-drain auto-zero
-xst2 VDDA VSSA G2 D2 VBP comparator_gain
-* twice the input switches' width, so that its dummy below can be drawn at the kit's minimum
-xsz G2 AZ_OUT D2S VSSA sg13_hv_nmos w=1.2u l=0.45u ng=1
+* stage 2, two equal halves with gate-drain auto-zero
+* The second half carries no signal. Its switch leaves the same charge on G2R as the first leaves
+* on G2, and stage 3 takes the difference, so the pedestal is common mode.
+xst2 VDDA VSSA G2 D2 VBP comparator_half
+xst2r VDDA VSSA G2R D2R VBP comparator_half
+xsz G2 SG D2S VSSA sg13_hv_nmos w=0.6u l=0.45u ng=1
+xszr G2R SG D2RS VSSA sg13_hv_nmos w=0.6u l=0.45u ng=1
 
-* small dummy on G2 takes back the channel charge of the switch as it opens
-* With the switch at 0.6u the dummy was 0.16u, under the kit's 0.30u for nmosHV. That left -0.006 mV of input offset
-* at dv 0.05 V and -0.04 mV at 0.95 V (comparator_offset at tt, no mismatch, az_out ten clocks after az_in with a
-* 2 ns edge). A dummy 0.37 of the switch left -0.07 mV, which cost 3 ns of delay at 244 uV, and a sub-ns edge
-* leaves -0.17 mV, so the line driver sets the edge.
-* On the extracted core the dummy is 0.38u, because the step left on G2 also depends on the drawn X, AZOB and D2
-* wiring. The window is narrow: in comparator_delay on the extracted core, 0.36u tripped early at ff_hot, 85 C,
-* and 0.40u took 15.2 ns at ss_cold, 85 C.
+* local gate drive of the stage 2 switches
+* The weak pull-down and 55 fF turn both switches off over about 40 ns whatever the AZ_OUT line's
+* edge, so each loop takes its switch's charge back while the channel closes. With a 2 ns edge
+* the two halves kept 2.4 mV of difference, 0.1 mV at the input (comparator alone, ss_cold, 85 C).
 xmazn AZOB AZ_OUT VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1
 xmazp AZOB AZ_OUT VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u ng=1
-xmdum G2 AZOB G2 VSSA sg13_hv_nmos w=0.38u l=0.45u ng=1
+xmsgn SG AZOB VSSA VSSA sg13_hv_nmos w=0.3u l=20u ng=1
+xmsgp SG AZOB VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u ng=1
+xcsg SG VSSA cap_cmim w=6u l=6u
 
-* stage 3 is a replica of stage 2, so it switches at the auto-zero level of D2
-* and the output inverter's own threshold is divided by the gain of all stages
-xst3 VDDA VSSA D2 D3 VBP comparator_gain
+* stages 3 and 4; D2R drives the output side of stage 3, so D3 rises when X falls
+xst3 VDDA VSSA D2R D2 D3 MB VBP comparator_stage3
+xst4 VDDD VSSA D3 MB D4 comparator_stage4
 
-* D3 clamp, about 0.8 V above VDDD
-* Without it D3 rests near VDDA and must fall 2.5 V to the inverter threshold, which took 2 ns more (comparator_delay).
-xmcl VSSA VDDD D3 D3 sg13_hv_pmos w=2u l=0.45u ng=1
-
-* output inverter on VDDD
+* output inverter on VDDD, thin oxide because D4 never exceeds VDDD
 * Its body is the substrate, which only VSSA taps, because a second tap would short VSSD to VSSA in the layout.
-xmni OUT D3 VSSD VSSA sg13_hv_nmos w=0.6u l=0.45u ng=1
-xmpi OUT D3 VDDD VDDD sg13_hv_pmos w=1.5u l=0.45u ng=1
+xmni OUT D4 VSSD VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmpi OUT D4 VDDD VDDD sg13_lv_pmos w=0.75u l=0.13u ng=1
 .ends comparator_core

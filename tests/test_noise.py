@@ -237,29 +237,33 @@ def load_bench():
 
 
 EXTRACTED = """\
-.subckt comparator_core VDDA VSSA VDDD VSSD INP INM VCM VBP AZ_IN AZ_OUT OUT D2 D2S GP GM G2
-X1 azob AZ_OUT VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u
+.subckt comparator_core VDDA VSSA VDDD VSSD INP INM VCM VBP AZ_IN AZ_OUT OUT D2 D2S D2R D2RS GP GM G2 G2R X XB
+X1 AZOB AZ_OUT VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u
 X2 GP AZ_IN VCM VSSA sg13_hv_nmos w=0.6u l=0.45u
 X3 VCM AZ_IN GM VSSA sg13_hv_nmos w=0.6u l=0.45u
-X10 D2S AZ_OUT G2 VSSA sg13_hv_nmos w=1.2u l=0.45u
+X4 SG AZOB VSSA VSSA sg13_hv_nmos w=0.3u l=20u
+X10 D2S SG G2 VSSA sg13_hv_nmos w=0.6u l=0.45u
 X11 D2 G2 VSSA VSSA sg13_hv_nmos w=1.4u l=0.45u
-X12 d3 D2 VSSA VSSA sg13_hv_nmos w=1.4u l=0.45u
-X13 x GP xpre_tail VDDA sg13_hv_pmos w=2u l=0.5u
-C1 x G2 10f
+X12 G2R SG D2RS VSSA sg13_hv_nmos w=0.6u l=0.45u
+X13 D2R G2R VSSA VSSA sg13_hv_nmos w=1.4u l=0.45u
+X14 D3 D2R xst3_TAIL VDDA sg13_hv_pmos w=2u l=0.45u
+X15 X GP xpre_TAIL VDDA sg13_hv_pmos w=18u l=0.4u
+X16 OUT D4 VSSD VSSA sg13_lv_nmos w=0.5u l=0.13u
+C1 X G2 10f
 .ends
 """
 
 
 def test_extracted_core_roles_come_from_nets():
     stage2, switches = load_bench().roles(EXTRACTED)
-    assert sorted(switches) == ["xdut.x10.", "xdut.x2.", "xdut.x3."]
-    assert sorted(stage2) == ["xdut.x1.", "xdut.x10.", "xdut.x11."]
+    assert sorted(switches) == ["xdut.x10.", "xdut.x12.", "xdut.x2.", "xdut.x3."]
+    assert sorted(stage2) == ["xdut.x1.", "xdut.x10.", "xdut.x11.", "xdut.x12.", "xdut.x13.", "xdut.x4."]
 
 
 def test_schematic_core_keeps_its_block_names():
     text = "\n.subckt comparator_core A B\nxsp GP VCM AZ_IN VSSA comparator_switch\n.ends comparator_core\n"
     stage2, switches = load_bench().roles(text)
-    assert "xdut.xsp" in switches and "xdut.xst2" in stage2
+    assert "xdut.xsp." in switches and "xdut.xszr." in switches and "xdut.xst2r." in stage2
 
 
 def test_core_without_switches_or_subcircuit_fails():

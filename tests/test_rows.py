@@ -60,3 +60,22 @@ def test_sample_without_its_figure_fails(tmp_path):
     (sample / "command.log").write_text("# nothing here\n")
     with pytest.raises(rows.RowsError, match="error_mv"):
         rows.worst_sample(tmp_path, {"figure": "ramp.error_mv"})
+
+
+def test_two_sided_limit_reads_as_a_range():
+    assert rows.limit_text({"min": -0.05, "max": 0.05, "unit": "mV"}) == "-0.05 to 0.05 mV"
+    assert rows.limit_text({"max": 12, "unit": "ns"}) == "at most 12 ns"
+
+
+@pytest.mark.parametrize("order", [(0.01, -0.03), (-0.03, 0.01)])
+def test_two_sided_row_takes_the_largest_magnitude(order):
+    spec = {"name": "comparator_mean_offset", "min": -0.05, "max": 0.05, "unit": "mV", "figure": "comparator_offset.static_offset_mv"}
+    values = [(f"tt dv={dv}", value, "mV", "extracted") for dv, value in zip((0.05, 0.95), order)]
+    table = rows.datasheet_table([{"spec": spec, "values": values, "view": "extracted", "sample": None}], "a run")
+    assert "| -0.030 mV, tt dv=" in table
+
+
+def test_own_rows_come_from_the_configuration():
+    names = [spec["name"] for spec in rows.own_rows("maarc")]
+    assert "comparator_mean_offset" in names and "ramp_load_change" in names
+    assert all(spec["own"] for spec in rows.own_rows("maarc"))

@@ -15,6 +15,7 @@ CONVERSION_FIRST = 157
 TAIL_STEPS = 7
 MODE_CHANGE_AT = 300
 RELEASE_AT = 20
+COLUMNS = 7
 
 
 def mode_name(mode):
@@ -70,7 +71,7 @@ def build(case):
     start = [False] * total
     mode = [rows[0]["mode"]] * total
     latency = [rows[0]["latency"]] * total
-    trip = [[False] * total for _ in range(5)]
+    trip = [[False] * total for _ in range(COLUMNS)]
 
     # START from the idle period until mid-way through the last row
     for p in range(idle, starts[-1] + MODE_CHANGE_AT):
@@ -98,9 +99,9 @@ def build(case):
     # so a trip asserted during row clock c sits in vector c + 1
     vectors = []
     for p in range(total):
-        trip_n = sum((0 if trip[column][p] else 1) << column for column in range(5))
-        word = (reset[p] << 11) | (start[p] << 10) | (mode[p] << 8) | (latency[p] << 5) | trip_n
-        vectors.append(f"{word:03x}")
+        trip_n = sum((0 if trip[column][p] else 1) << column for column in range(COLUMNS))
+        word = (reset[p] << 13) | (start[p] << 12) | (mode[p] << 10) | (latency[p] << 7) | trip_n
+        vectors.append(f"{word:04x}")
     return vectors, starts
 
 
@@ -113,10 +114,10 @@ def parse_trace(text):
             continue
         out = int(out_hex, 16)
         periods.append({
-            "dac": out >> 65,
-            "ramp_rst": (out >> 64) & 1, "az_in": (out >> 63) & 1, "az_out": (out >> 62) & 1,
-            "pix_rst": (out >> 61) & 1, "pix_tx": (out >> 60) & 1,
-            "codes": [(out >> (12 * column)) & 0xFFF for column in range(5)],
+            "dac": out >> 89,
+            "ramp_rst": (out >> 88) & 1, "az_in": (out >> 87) & 1, "az_out": (out >> 86) & 1,
+            "pix_rst": (out >> 85) & 1, "pix_tx": (out >> 84) & 1,
+            "codes": [(out >> (12 * column)) & 0xFFF for column in range(COLUMNS)],
             "bus": int(bus_hex, 16), "window": int(window),
         })
     return periods
@@ -160,7 +161,7 @@ def test_idle_after_reset(run):
     for period in periods[1:starts[0]]:
         assert period["dac"] == 0 and period["ramp_rst"] == period["az_in"] == period["az_out"] == 1
         assert period["pix_rst"] == period["pix_tx"] == 0
-        assert period["codes"] == [0] * 5
+        assert period["codes"] == [0] * COLUMNS
 
 
 @pytest.mark.parametrize("index", range(4))
@@ -222,7 +223,7 @@ def test_captured_codes(run, index):
         assert periods[period]["codes"] == expected, f"period {period}"
 
     # codes of the row before stay until the end of this row's tail
-    before = [expected_code(case["rows"][index - 1], column) for column in case["rows"][index - 1]["columns"]] if index else [0] * 5
+    before = [expected_code(case["rows"][index - 1], column) for column in case["rows"][index - 1]["columns"]] if index else [0] * COLUMNS
     assert periods[end - 1]["codes"] == before
 
 
@@ -231,10 +232,10 @@ def test_expected_codes_cover_the_rules():
     rows = case["rows"]
     codes = [[expected_code(row, column) for column in row["columns"]] for row in rows]
     # first code when tripped at the opening, preset when never tripped, saturation in the tail
-    assert codes[0] == [0, 51, 4095, 4095, 4083]
-    assert codes[1] == [1001, 4095, 1, 4095, 0]
-    assert codes[2] == [4083, 78, 4095, 4095, 2]
-    assert codes[3] == [2, 80, 0, 4095, 3999]
+    assert codes[0] == [0, 51, 4095, 4095, 4083, 0, 1]
+    assert codes[1] == [1001, 4095, 1, 4095, 0, 2001, 4095]
+    assert codes[2] == [4083, 78, 4095, 4095, 2, 953, 1]
+    assert codes[3] == [2, 80, 0, 4095, 3999, 4095, 31]
 
 
 def test_idle_after_last_row(run):
