@@ -130,7 +130,51 @@ The last column names the test or run that covers the case today, or says plainl
    * - Found in the comparator alone: the offset depended on the az_out edge, from -0.17 mV with a sub-ns edge to
        +0.08 mV with a 2 ns edge, through the stage-2 switch charge and its dummy
      - Moderate
-     - The az_out line is driven through 100 kOhm so the switch turns off slowly and its charge returns to D2; the
-       dummy is removed
-     - comparator_offset and comparator_delay drive az_out the same way; channel bench rows 1 and 2
+     - First a 100 kOhm az_out driver without the dummy, then, after that 150 ns edge let the switch conduct under a
+       pixel step, a 1.5 kOhm driver and a 0.38u dummy again; both are gone since stage 2 has two equal halves whose
+       switches a local driver turns off over about 40 ns (see the tuned-dummy row below)
+     - comparator_offset at three corners with static_offset_mv judged by comparator_mean_offset; the line edge was
+       swept from 50 Ohm to 100 kOhm once outside CI (design notes)
+   * - The delay row was measured about the auto-zero level, 0.147 mV from the drawn comparator's trip point, so its
+       step held about 390 uV of overdrive; about the trip point it took 23.85 ns at ss_cold and 85 C
+     - Serious
+     - comparator_delay finds the trip point in the same run with a slow fall, prints it, and steps from 244 uV above
+       to 244 uV below it; the ramp side sees the ramp line's 3.2 kOhm and 3.3 pF. The back end was redesigned (a
+       differential stage 3, a stage 4 on VDDD and a thin-oxide inverter) until the extracted delay met 12 ns
+     - comparator_delay at nine corner and temperature points in both configurations, extracted, and the project's
+       own row comparator_delay_target (12 ns) in the comparator's configuration
+   * - The channel judged two positions of each step only; at 1-LSB steps a level 0.05 LSB above a code read one step
+       low at tt
+     - Serious
+     - The channel prints, from each column's trip time and the clock edges, the delay left after LATENCY and the
+       worst error over every position of its step, with the margin in clocks; its figure is that worst error. Levels
+       at 0.02 and 0.98 of 1-LSB and 14-LSB steps were added as two more columns
+     - channel_typical and channel_corners at every corner, with position_margin_clocks printed;
+       ``tests/test_code_error.py``
+   * - The auto-zero residual rested on a 0.38u dummy tuned to the drawn X, AZOB and D2 wiring and to the az_out edge
+     - Serious
+     - Stage 2 is two equal common-source halves, the second coupled from XB and carrying no signal, each with its own
+       gate-drain switch; stage 3 takes their difference, so the switch charge is common mode. A local driver turns
+       both switches off over about 40 ns, so each loop takes its charge back whatever the line's edge. No device is
+       sized to the wiring
+     - comparator_mean_offset (static trip point within 0.05 mV without mismatch) at every corner and both ends of the
+       window, extracted; comparator_az_phase_margin over both loops
+   * - A stage 2 fed from both preamp outputs would raise the Miller load on GM and the ramp's load while a flat field
+       crosses
+     - Serious
+     - XB stays the mirror diode and reaches only the reference half of stage 2 through a capacitor. The ramp's load
+       still moved by 0.70 pF with the 24u x 0.5u input pair, from the pair's own gate capacitance, so the pair is
+       18u x 0.4u
+     - ramp_load (59 columns crossing at 50 and 3900 LSB) with the project's own row ramp_load_change (0.5 pF) at
+       every corner; the channel column 14.72 LSB above row 2's flat field
+   * - GP and GM were not mirror images: 34.18 against 35.04 fF extracted
+     - Moderate
+     - The preamp, both stage-2 halves and the input and coupling capacitors are drawn as mirror images; GP and GM
+       extract to the same total, and G2 and G2R, D2 and D2R within 0.011 fF
+     - ``make layout`` prints the totals (``layout/wiring.py``); comparator_mean_offset at dv 0.95
+   * - column_load left out stage 3, the clamp and the inverter, so a flat field's kick on VBP was under-modelled
+     - Moderate
+     - column_load holds every stage of the comparator, scaled by its column count (57 in the seven-column channel,
+       59 where five columns are drawn)
+     - Channel rows at every corner, ramp and ramp_load benches
 

@@ -35,10 +35,11 @@ layout. Figures before the layout sections are from the schematic.
   column 0 read 2.4 steps late at code 51. az_out now opens at clock 122, ten clocks after az_in, and the pixel transfer
   moves to clocks 128 to 143. The column line still has 13 clocks to settle before the first step.
 - The stage-2 switch's charge and its dummy left an offset that followed the az_out edge: -0.17 mV with a sub-ns edge,
-  +0.08 mV with a 2 ns edge (comparator alone with the channel's ramp slopes, tt). The az_out line is now driven through
-  100 kOhm (rppd) into its 1.5 pF, so the switch turns off over tens of ns and its charge returns to D2. The dummy is
-  removed. The comparator benches drive az_out the same way. With the slow edge the comparator alone trips within 15 uV of
-  the ideal point at widths 1, 4 and 14.
+  +0.08 mV with a 2 ns edge (comparator alone with the channel's ramp slopes, tt). For a while the az_out line was driven
+  through 100 kOhm (rppd) into its 1.5 pF without the dummy, but that 150 ns edge let the switch conduct again under a
+  full-scale pixel step, so the line went back to 1.5 kOhm and the dummy came back at 0.38u once the core was drawn
+  (Comparator layout, below). Both were replaced by the two-half stage 2 with its own slow gate drive (Comparator
+  redesign, below), and the line driver resistor is gone.
 - When the flat field of row 1 tripped at code 50, 59 stage-2 loads kicked VBP by 1.9 mV through their gate-drain
   capacitance, and column 0 at 50.9 LSB tripped half a clock early. The VBP filter capacitor grew from 2 pF to 20 pF.
 
@@ -68,6 +69,51 @@ layout. Figures before the layout sections are from the schematic.
 - After the dummy was tuned, the delay rose to 14.3 ns at ss_cold and 85 C, from the Miller load of the 2 um stage-2 and
   stage-3 NMOS. They are 1.4 um wide, and the preamp tail rose from 20 to 31 uA to keep the noise at 83 uV.
 - Rejected: a preamp gain of 33 (delay 14.9 ns), a doubled stage 3 (18 ns), a gain of 13 (noise 95 uV).
+
+### Comparator redesign
+
+The drawn comparator met its rows only on benches that did not measure what the rows name. Its delay deck stepped the
+ramp side one LSB about the auto-zero level, but the extracted core tripped 0.147 mV away from that level, so the step
+held about 390 uV of overdrive; stepped 244 uV about its own trip point the same core took 23.85 ns at ss_cold and 85 C.
+Its +0.13 mV of offset at tt also moved the 1-LSB columns of the channel 24 to 28 ns early, so a level 0.05 LSB above a
+code read one step low. Both came from the single-ended stage-2 switch and a 0.38u dummy whose size followed the drawn
+wiring and the az_out edge. The benches were rewritten first and the comparator after them.
+
+- The delay deck now finds the trip point in the same run: a first transient falls across it at 0.1 mV/us, a second
+  repeats the auto-zero and steps from 244 uV above to 244 uV below that point. The search slope was chosen from the
+  old schematic core at ss_cold and 85 C, which tripped 117 uV late at 6.1 uV/ns, 11 uV late at 1 uV/ns and 12 uV early
+  at 0.25 uV/ns against about +25 uV found by extrapolating the three, so 0.1 uV/ns leaves a few uV. That core took
+  15.94 ns at the true overdrive on its schematic.
+- The offset and delay decks drive the ramp side through 3.2 kOhm and 3.3 pF. An AC run of ramp_gen with five
+  comparators and column_load at tt (scratch deck, schematic) showed the ramp line as 3.16 kOhm (1/gm of the OTA) in
+  parallel with 3.3 to 3.6 pF from 100 kHz to 100 MHz. A step through that line would take 10 ns, so the delay deck's
+  source leads the line by its time constant and the line itself falls in 1 ns.
+- The offset deck crosses at the conversion's slowest slope, one LSB a clock, and repeats the auto-zero for a slow
+  search about that crossing. It prints both: offset_mv, the locked row's figure, holds the comparator's late response
+  at that slope (about 0.06 mV, or 10 ns), and static_offset_mv is the trip point itself.
+- A second stage-2 half makes the switch charge common mode. The first try coupled the second half from XB and
+  opened both switches with the 2 ns az_out edge: the halves kept 2.4 mV of difference on G2 and G2R, 104 uV at the
+  input (scratch deck, schematic, ss_cold, 85 C), because X is a slow node and XB a fast one while the switches close.
+  Smaller coupling capacitors made it worse (6 mV at 25 fF), and an RC model of X in place of XB only halved it. With a
+  local gate drive that turns both switches off over about 40 ns, each loop takes back its switch's charge while the
+  channel closes and the halves differ by 0.01 to 0.03 mV at G2. The static offset then moved by 3 uV for az_out line
+  drivers from 50 Ohm to 100 kOhm (ss_cold and ff_hot, schematic), so the line's edge no longer matters.
+- The delay was set by the back end, not the preamp. With stage 3 as a common-source replica of stage 2, D3 had to fall
+  1.4 V from its clamp to the inverter threshold on 5 uA. A differential stage 3, a stage 4 that copies stage 3's
+  mirror on VDDD and a thin-oxide output inverter took the true-overdrive delay from 12.5 to 6.8 ns at ss_cold and
+  85 C on the schematic; lowering the gains of stages 2 and 3 with diode shares made it slower, not faster, because
+  stage 4 then got too little drive.
+- That 6.8 ns design (three diode fingers in the preamp load, a 1u stage 3 pair) had 0.50 mV of offset sigma at tt.
+  With two fingers and a 2u pair the sigma was 0.27 mV and the noise 117 uV at ff_hot. The noise that the chain passes
+  falls only as 1/(gain x C) of the preamp, so a faster preamp is noisier whatever its current: 36 uA in place of 31 uA
+  later raised it from 112 to 120 uV. One finger (gain 23) and a 2u pair gave 0.16 mV, 106 uV and 8.7 ns (scratch
+  mismatch decks of 30 seeds and the noise bench, schematic).
+- The ramp's load moved by 0.70 pF while 59 columns crossed at 3900 LSB, against the 0.5 pF allowed, and the old
+  comparator moved it by 0.79 pF (ramp_load at tt). It is not a Miller term: the input pair's gate capacitance changes as
+  the tail follows the lower gate. An 18u x 0.4u pair takes it to 0.45 pF and the delay to 8.05 ns, and the noise rises
+  to 112 uV at ff_hot; 16u x 0.4u read 116 uV and 12u x 0.6u 138 uV.
+- A 150 ns az_out edge had let the old stage-2 switch conduct again under a full-scale pixel step. The local drive
+  opens the switches within about 40 ns, six clocks before the pixel transfer starts.
 
 ### Ramp generator
 
@@ -189,6 +235,26 @@ layout. Figures before the layout sections are from the schematic.
 - Probe decks with a 0.5 ns time step read the delay 1.3 ns short at ss_cold and 85 C. Only the bench's own `.tran` is
   used for the delay.
 
+- The redesigned core (two-half stage 2, differential stage 3, stage 4 on VDDD, thin-oxide inverter) is drawn with the
+  preamp, both stage-2 halves, the input capacitors and the coupling capacitors as mirror images about one axis, so
+  GP and GM extract to 25.985 fF each and G2 and G2R to 5.735 and 5.746 fF (`make layout`). X and XB differ by 40 fF,
+  because all 31 mirror gates and both gate bars sit on XB. The thin devices share the bottom row with the SG drive,
+  and ThickGateOx is drawn per tap group so that they lie outside it.
+- Thin-oxide fingers (0.13 um) are narrower than a contact, so the gate bar left contacts bare (Cnt.g, Cnt.h, M1.c,
+  M1.c1); the poly and Metal1 bars now enclose each contact. Their strips are 0.51 um apart, so Via1 pads on Metal2 are
+  0.3 um and neighbouring strips leave in opposite directions.
+- Mirrored tap connections just off the axis put two cuts 0.06 um apart (V1.a, V2.a); a mirrored pair is now one cut on
+  the axis or two at least 1 um apart. The SG capacitor's column sat 0.59 um from SG's own column (M4.b) and is now
+  centred on it, and its TopMetal1 strip first missed its via, which LVS saw as SG open.
+- The 18u x 0.4u input pair is drawn as ten 1.8u fingers a side, so the schematic gives ng=10 as well.
+- The first extracted core took 14.9 ns at ss_cold and 85 C against 5.6 ns with every wiring capacitor removed.
+  Removing them net by net showed D3 (4.2 fF, 3.5 ns, because stage 3's NMOS sat far from its PMOS beside the SG track),
+  X to TAIL (7.5 fF from the pair's parallel drain and source stubs), D4 to OUT (1.15 fF across the inverter) and D2S
+  to G2 (0.37 fF across stage 2). Stage 3's and stage 4's NMOS under their PMOS, the SG drive in the bottom row, D2S
+  turned down and the mirror gate bars on the far sides took it to 12.1 ns, and row 6's taps above the row to 11.79 ns
+  (`signoff sim signoff/comparator.toml comparator_delay`). A tap above row 2 took 0.3 fF off D3 but put 1.8 fF onto
+  D2 and was reverted.
+
 ### Model and logic
 
 - The model's first linear-mode run (`signoff sim signoff/maarc.toml model --corner tt`, 08:27 UTC) gave a DNL of
@@ -209,7 +275,8 @@ layout. Figures before the layout sections are from the schematic.
 ### Earlier first cuts
 
 - Stage-2 switch charge moved the stage-2 gate by -6 mV, so the comparator read as tripped right after auto-zero. A
-  half-size dummy over-corrected by +5 mV (comparator_offset deck at tt). The dummy has since been removed (see above).
+  half-size dummy over-corrected by +5 mV (comparator_offset deck at tt). The dummy stayed in some form until the
+  comparator redesign (below) made the charge common mode.
 - With three inverting stages the comparator output fell when the ramp crossed. The preamp output is taken from the
   pixel-side drain.
 - The output inverter's threshold sat 0.2 V from the stage-2 auto-zero level, about 1 mV of systematic offset at the input.
