@@ -6,21 +6,20 @@ clocks of 25 MHz (24.28 us) instead of 4,095. The analog blocks run on VDDA (3.3
 sequencer runs on VDDD (1.2 V ±10%) with sg13g2 standard cells, from -20 to 85 C.
 
 ```
-             IREF  IBIAS                                           PIX0..PIX4 (and 59 more columns)
+             IREF  IBIAS                                           PIX0..PIX6 (and 57 more columns)
                |     |                                                  |
-               |  +--------+  VTOP, VCM, VBP                        +---v--------+   TRIP0..4   +----------------------+
-               |  |bias_gen|-------------------------------+------->| comparator |------------->| maarc_column_latch x5|--> CODE0..4
-               |  +--------+           IB_OTA              |        |  (x5, AZ)  |   kit inv    +----------------------+
+               |  +--------+  VTOP, VCM, VBP                        +---v--------+   TRIP0..6   +----------------------+
+               |  |bias_gen|-------------------------------+------->| comparator |------------->| maarc_column_latch x7|--> CODE0..6
+               |  +--------+           IB_OTA              |        |  (x7, AZ)  |   kit inv    +----------------------+
                v                         |                 |        +---^--------+                     ^ code bus
         +-------------+   +----------+   |   +--------+    |  RAMP      |                              |
-        |  ramp_dac   |-->| ramp_ota |<--+---|C_int   |----+------------+----> column_load (59)        |
+        |  ramp_dac   |-->| ramp_ota |<--+---|C_int   |----+------------+----> column_load (57)        |
         | 4-bit units |   | folded   |       |10 pF   |                                                |
         +-------------+   | cascode  |       |+reset  |                                       +-----------------+
                ^          +----------+       +--------+                                       | maarc_sequencer |
                |  B0..B3, RST, AZ_IN, AZ_OUT (3.3 V)                                          |  -6 dB / linear |
                +------------------------------ level_up x7 <--- sg13g2 buffers <---------------+-----------------+
 ```
-
 ## Results
 
 The table below gives every row of the specification at each corner, from `signoff run` on signoff/maarc.toml and, for the
@@ -194,7 +193,7 @@ On a fresh machine two commands do all the set-up and run the work:
 
 | Command | What it does |
 |---|---|
-| `make channel` | Builds the Icarus image of the logic and the layouts, and runs the channel bench at typical, printing the ten columns' codes, their ideal codes and the code error in steps |
+| `make channel` | Builds the Icarus image of the logic and the layouts, and runs the channel bench at typical, printing the fourteen codes, their ideal levels, each column's error at every position of its step and its margin in clocks |
 | `make test` | Runs the tests: the pattern, the measurements, the sizing scripts' parsing and the logic in Icarus |
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, `make layout` writes the GDS into `build/layout/`,
