@@ -5,6 +5,8 @@ MAARC channel bench: two -6 dB rows, seven transistor columns and a flat field
 
 * released comparator gates float at DC, so a 1 TOhm shunt gives the operating point a path
 .option rshunt=1e12
+* KLU in place of the default sparse solver (the design notes, Bench times, give the comparison)
+.option klu
 
 .param lsb={1/4096}
 .param tclk=40n
@@ -29,7 +31,6 @@ vdda vdda 0 {vdd}
 vdda_col vdda_col 0 {vdd}
 vdda_load vdda_load 0 {vdd}
 vddd_load vddd_load 0 {vddd}
-vdda_trim vdda_trim 0 {vdd}
 vddd vddd 0 {vddd}
 vddd_col vddd_col 0 {vddd}
 vdig vdig 0 {vddd}
@@ -37,7 +38,8 @@ vdig vdig 0 {vddd}
 * bias pins, currents into the pins through high source impedance
 iibias 0 ibias dc 10u
 ribias ibias 0 100meg
-biref 0 iref i={0.98u*lsb*cint_kit/tclk*15}/max(i(vtrimout), 0.5u)
+* IREF carries the trim that benches/channel.py finds before this run and sets as trim_found
+iiref 0 iref dc {0.98u*trim_found}
 riref iref 0 1g
 
 * clock with 1 ns edges, rising at (k + 0.5) clocks
@@ -116,19 +118,6 @@ xpix6 pix6 pixel d1={d16} d2={d26}
 * the load's lines in parallel
 xpixl pixl pixel d1={dl1} d2={dl2} rout={10k/load_columns} cline={load_columns*1e-12}
 
-* trim: IREF is 0.98 uA scaled so that the fall from the first step to code 4083 is 4083 LSB, that is, so
-* that a unit carries LSB * C_int / T. The unit current comes from the operating point of a trim copy of
-* ramp_dac at code 15, and C_int from the kit's MIM parameters for the 81.6 um square of ramp_gen (the ramp
-* bench's AC run measures the same 10.0009 pF at tt). The trim is in place before the first row, because
-* after a step of IREF the DAC reference settles with a time constant of about 5 us.
-iirtrim 0 irtrim dc 0.98u
-rirtrim irtrim 0 1g
-vtrimtop trimtop 0 {vtop_ic}
-vtrimout trimout trimtop 0
-rtrimh trimh vdda_trim 1k
-rtriml triml 0 1k
-xtrim vdda_trim 0 irtrim trimtop trimh triml trimh triml trimh triml trimh triml trimout ramp_dac
-.param cint_kit={cap_carea*81.6*81.6 + 40e-18*4*81.6}
 
 * captured codes as levels for the measures
 abridge_code [dc6_11 dc6_10 dc6_9 dc6_8 dc6_7 dc6_6 dc6_5 dc6_4 dc6_3 dc6_2 dc6_1 dc6_0
@@ -170,16 +159,13 @@ xcode6 code6 c6_11 c6_10 c6_9 c6_8 c6_7 c6_6 c6_5 c6_4 c6_3 c6_2 c6_1 c6_0 code_
 * values that the control section reads
 * The bridge threshold goes in on its own, because after the run the name vddd reads the supply node.
 .csparam threshold={vddd/2}
-.csparam t0={t0} tclk={tclk} trow={trow} lsb={lsb} cint_kit={cint_kit} latency={latency}
+.csparam t0={t0} tclk={tclk} trow={trow} lsb={lsb} latency={latency} trim_found={trim_found}
 .csparam d10={d10} d11={d11} d12={d12} d13={d13} d14={d14} d15={d15} d16={d16}
 .csparam d20={d20} d21={d21} d22={d22} d23={d23} d24={d24} d25={d25} d26={d26}
 
 .control
 tran 5n 62.4u
-meas tran i_trim find i(vtrimout) at=40n
-let unit_current = i_trim/15
-let trim_found = lsb*cint_kit/tclk/unit_current
-print unit_current trim_found
+rusage time totiter accept rejected
 
 * timing that the code error reads
 let clock_period = tclk

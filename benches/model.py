@@ -19,7 +19,7 @@ from logic_bench import default_latency  # noqa: E402
 import ramp  # noqa: E402
 from maarc import pattern  # noqa: E402
 from maarc.measure import model, ramp_error  # noqa: E402
-from maarc.measure.common import TRANSIENT_ERRORS, MeasureError, log_value, run, run_deck, tool  # noqa: E402
+from maarc.measure.common import TRANSIENT_ERRORS, MeasureError, run, run_deck, tool  # noqa: E402
 
 SOURCES = ["rtl/maarc_sequencer.sv", "rtl/maarc_column_latch.sv", "model/maarc_channel.sv", "benches/model_top.sv"]
 PERIOD = ramp_error.PERIOD_S
@@ -176,10 +176,9 @@ def main():
     params = folder / "maarc_params.txt"
     values = model_blocks.make(params, folder / "blocks")
 
-    # transistor ramp with the ramp bench's deck and trim
-    log = run_deck("ramp", ramp.deck(os.environ, "3n", ""), TRANSIENT_ERRORS)
-    trim = log_value(log, "trim")
-    print(f"# IREF trim: transistor ramp {trim:.6f}, model blocks {values['iref_trim']:.6f}")
+    # transistor ramp with the ramp bench's deck, trimmed by the ramp bench's trim deck in the block runs
+    run_deck("ramp", ramp.tran_deck(os.environ, values["iref_trim"], "3n"), TRANSIENT_ERRORS)
+    print(f"# IREF trim {values['iref_trim']:.6f}, from the trim deck of the block runs")
 
     # model runs
     latency = default_latency()

@@ -43,82 +43,6 @@ KEYS = ("c_int", "i_group0", "i_group1", "i_group2", "i_group3", "iref_trim", "c
         "integrator_gain", "vtop", "offset_low_v", "offset_high_v", "offset_low_level_v", "offset_high_level_v",
         "delay_s", "noise_v")
 
-SUPPLIES = """\
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-iibias 0 ibias dc 10u
-ribias ibias 0 100meg
-iiref 0 iref dc {iref}
-riref iref 0 1g
-xbias vdda 0 ibias vtop vcm vbp ib_ota bias_gen
-"""
-
-DAC_DECK = """\
-MAARC model blocks, DAC currents and C_int
-.include {header}
-.include {netlist}
-.include {root}/cells/ramp_gen.spice
-
-{supplies}
-* DAC bits and ramp reset through kit buffers and level shifters
-{controls}
-
-xdac vdda 0 iref vtop b0 b0b b1 b1b b2 b2b b3 b3b vg ramp_dac
-xint vdda 0 ib_ota vtop rst rstb vg ramp ramp_integrator
-
-* DC fixtures, 1 Ohm once the reset level is known
-vhold hold 0 dc 1.8
-rhold hold vg 1e15
-vforce force 0 dc 1.8 ac 0
-rforce force ramp 1e15
-vtophold tophold 0 dc 1.8
-rtophold tophold vtop 1e15
-
-.control
-save v(ramp) v(vg) v(vtop) i(vhold)
-let idac = vector(16)*0
-let vground = 0
-let vtop_level = 0
-let cint = 0
-let fall = 0
-let correction = 0
-let reference = 0
-let trim = 1
-let current_trim = 0
-
-* reset level with the integrator shorted
-op
-let vground[0] = v(vg)
-let vtop_level[0] = v(vtop)
-print vground vtop_level
-
-* hold VG and the ramp there, reset open
-alter vhold dc = vground
-alter vforce dc = vground
-alter rhold resistance = 1
-alter rforce resistance = 1
-alter vrst dc = 0
-
-* C_int with VTOP held
-alter vtophold dc = vtop_level
-alter rtophold resistance = 1
-alter vforce acmag = 1
-ac lin 1 100k 100k
-let cint[0] = imag(i(vhold))/(2*pi*100e3)
-alter vforce acmag = 0
-alter rtophold resistance = 1e15
-print cint
-
-* DAC current at every code of the pattern, then the trim
-{dc_passes}
-
-* current scale that the trim gives, at the widest code
-let current_trim[0] = reference/idac[{widest}]
-print current_trim
-.endc
-.end
-"""
-
 LAG_DECK = """\
 MAARC model blocks, integrator lag at the conversion load
 .include {header}
@@ -194,24 +118,17 @@ def environment():
 
 
 def dac_blocks(env):
-    """DAC group currents, C_int, VTOP and the trim from one DC run."""
-    widths = pattern.widths("-6db")
-    counts = Counter(widths)
-    supplies = SUPPLIES.format(vdd=env["vdd"], vddd=env["vddd"], iref=ramp.IREF)
-    text = DAC_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
-                           supplies=supplies, controls=ramp.controls(widths, env["vddd"]),
-                           dc_passes=ramp.dc_trim(counts, env["vddd"]), widest=max(counts))
+    """DAC group currents, C_int, VTOP and the trim from the ramp bench's trim deck."""
+    counts = Counter(pattern.widths("-6db"))
+    text = ramp.trim_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vdd"], env["vddd"])
     log = run_deck("model_dac", text, TRANSIENT_ERRORS)
 
-    currents = ramp.dac_currents(log)
+    trim, c_int, currents = ramp.read_trim(log)
     if len(currents) < 15:
         raise MeasureError(f"the idac table has {len(currents)} codes")
-    correction = log_value(log, "correction")
-    if abs(correction - 1) > 1e-5:
-        raise MeasureError(f"the last DC pass still corrects the trim by {correction:.7f}")
     found = {
-        "c_int": log_value(log, "cint"),
-        "iref_trim": log_value(log, "trim"),
+        "c_int": c_int,
+        "iref_trim": trim,
         "current_trim": log_value(log, "current_trim"),
         "vtop": log_value(log, "vtop_level"),
     }
@@ -261,7 +178,7 @@ def lag_fit(frequencies, real, imaginary, c_int, band=LAG_BAND):
 
 
 def lag_blocks(env, c_int):
-    supplies = SUPPLIES.format(vdd=env["vdd"], vddd=env["vddd"], iref=ramp.IREF)
+    supplies = ramp.supplies(env["vdd"], env["vddd"], ramp.IREF)
     text = LAG_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
                            supplies=supplies, vdd=env["vdd"], below=-RAMP_BELOW_TOP, rest_resistance=f"{10e3 / 59:.6g}")
     run_deck("model_lag", text, TRANSIENT_ERRORS)

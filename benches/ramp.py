@@ -33,14 +33,7 @@ VRESET = 2.0
 COLUMNS = [50.1, 400.1, 1229.9, 2460.1, 3894.9]
 FLAT_FIELD = 3500.0
 
-DECK = """\
-MAARC ramp bench, DC trim and -6 dB ramp
-.include {header}
-.include {netlist}
-.include {root}/cells/ramp_gen.spice
-.include {root}/cells/comparator.spice
-{options}
-
+SUPPLIES = """\
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -51,21 +44,101 @@ ribias ibias 0 100meg
 iiref 0 iref dc {iref}
 riref iref 0 1g
 xbias vdda 0 ibias vtop vcm vbp ib_ota bias_gen
+"""
 
+# KLU in place of the default sparse solver: at tt and ss_cold the ramp agreed with the default's within
+# 0.03 uV at every clock edge and 2 uV anywhere, and the run took 231 and 242 s against 320 and 600 s.
+SOLVER = ".option klu"
+
+# The columns draw no DC current from the DAC, VG or VTOP, so the trim is found without them. At tt and
+# ss_cold the trim moved by 3.3 ppm and the ramp by 3.3 uV from a deck that trims with the columns in
+# place, and the DC run took 30 s in place of 58 to 196 s.
+TRIM_DECK = """\
+MAARC ramp trim: DAC currents at every code in use and C_int
+.include {header}
+.include {netlist}
+.include {root}/cells/ramp_gen.spice
+{options}
+
+{supplies}
 * DAC bits and ramp reset: sequencer levels into kit buffers, then level shifters
 {controls}
 
-* ramp generator as its two halves, so that the virtual ground can be held for the DC run
+* ramp generator as its two halves, so that the virtual ground can be held
 xdac vdda 0 iref vtop b0 b0b b1 b1b b2 b2b b3 b3b vg ramp_dac
 xint vdda 0 ib_ota vtop rst rstb vg ramp ramp_integrator
 
-* DC fixtures on the virtual ground and the ramp, 1 Ohm in the DC run and open in the transient
+* DC fixtures on the virtual ground, the ramp and VTOP, 1 Ohm once the reset level is known
 vhold hold 0 dc 1.8
 rhold hold vg 1e15
 vforce force 0 dc 1.8 ac 0
 rforce force ramp 1e15
 vtophold tophold 0 dc 1.8
 rtophold tophold vtop 1e15
+
+.control
+save v(ramp) v(vg) v(vtop) i(vhold)
+
+* results stay in the constant plot, which every later plot can read
+let idac = vector(16)*0
+let vground = 0
+let vtop_level = 0
+let cint = 0
+let fall = 0
+let correction = 0
+let reference = 0
+let trim = 1
+let current_trim = 0
+
+* virtual ground level with the integrator in reset
+op
+let vground[0] = v(vg)
+let vtop_level[0] = v(vtop)
+print vground vtop_level
+
+* hold VG and the ramp there, reset open
+alter vhold dc = vground
+alter vforce dc = vground
+alter rhold resistance = 1
+alter rforce resistance = 1
+alter vrst dc = 0
+
+* C_int from the current that the ramp drives into the held virtual ground, with VTOP held
+alter vtophold dc = vtop_level
+alter rtophold resistance = 1
+alter vforce acmag = 1
+ac lin 1 100k 100k
+let cint[0] = imag(i(vhold))/(2*pi*100e3)
+alter vforce acmag = 0
+alter rtophold resistance = 1e15
+print cint
+
+* DAC current at every code that the pattern uses, then the trim
+* The reference mirror is not exactly linear in IREF, so the trim is refined three times at the new IREF.
+{dc_passes}
+
+* current scale that the trim gives, at the widest code
+let current_trim[0] = reference/idac[{widest}]
+print current_trim
+rusage time
+.endc
+.end
+"""
+
+TRAN_DECK = """\
+MAARC ramp bench, -6 dB ramp at the conversion load with the trim applied
+.include {header}
+.include {netlist}
+.include {root}/cells/ramp_gen.spice
+.include {root}/cells/comparator.spice
+{options}
+
+{supplies}
+* DAC bits and ramp reset: sequencer levels into kit buffers, then level shifters
+{controls}
+
+xdac vdda 0 iref vtop b0 b0b b1 b1b b2 b2b b3 b3b vg ramp_dac
+xint vdda 0 ib_ota vtop rst rstb vg ramp ramp_integrator
 
 * auto-zero at the start sets the floating gates, then the inputs stay released
 vazi sazi 0 dc {vdd} pwl(0 {vdd} {az_in} {vdd} {az_in_end} 0)
@@ -81,51 +154,7 @@ razo sazo az_out 1k
 xrest vdda vddd 0 pixl ramp vcm vbp az_in az_out column_load
 
 .control
-save v(ramp) v(vg) v(vtop) v(vcm) i(vhold)
-
-* results of the DC run stay in the constant plot, which every later plot can read
-let idac = vector(16)*0
-let vground = 0
-let cint = 0
-let fall = 0
-let correction = 0
-let reference = 0
-let trim = 1
-
-* virtual ground level with the integrator in reset
-op
-let vground[0] = v(vg)
-print vground v(vtop)
-
-* hold VG and the ramp there, reset open
-alter vhold dc = vground
-alter vforce dc = vground
-alter rhold resistance = 1
-alter rforce resistance = 1
-alter vrst dc = 0
-
-* C_int from the current that the ramp drives into the held virtual ground
-* VTOP is held as well. With auto-zero on, the ramp reached VG through the columns, VCM and VTOP
-* while the references shared a string, and C_int read 0.2 % high.
-alter vtophold dc = v(vtop)
-alter rtophold resistance = 1
-alter vforce acmag = 1
-ac lin 1 100k 100k
-let cint[0] = imag(i(vhold))/(2*pi*100e3)
-alter vforce acmag = 0
-alter rtophold resistance = 1e15
-print cint
-
-* DAC current at every code that the pattern uses, then the trim
-* The reference mirror is not exactly linear in IREF, so the trim is refined three times at the new IREF.
-{dc_passes}
-rusage time
-
-* transient with the trim applied
-alter rhold resistance = 1e15
-alter rforce resistance = 1e15
-alter vrst dc = {vddd}
-alter iiref dc = {iref}*trim
+save v(ramp) v(vg) v(vtop) v(vcm)
 tran {step} {stop}
 wrdata ramp.txt v(ramp)
 wrdata nodes.txt v(vg) v(vtop) v(vcm)
@@ -237,25 +266,53 @@ def dc_trim(counts, vddd):
     return "\n".join([first] + [DC_REFINE.format(iref=IREF, target=target)] * 3)
 
 
-def deck(env, step, reltol):
+def supplies(vdd, vddd, iref):
+    return SUPPLIES.format(vdd=vdd, vddd=vddd, iref=iref)
+
+
+def trim_deck(header, netlist, vdd, vddd):
+    """DC deck: the DAC current at every code of the -6 dB pattern, C_int, VTOP and the trim."""
     widths = pattern.widths("-6db")
     counts = Counter(widths)
+    return TRIM_DECK.format(
+        header=header, netlist=netlist, root=ROOT, options=SOLVER, supplies=supplies(vdd, vddd, IREF),
+        controls=controls(widths, vddd), dc_passes=dc_trim(counts, vddd), widest=max(counts))
+
+
+def tran_deck(env, trim, step, reltol=""):
+    """Transient deck: the -6 dB ramp at the conversion load with IREF trimmed by TRIM."""
+    widths = pattern.widths("-6db")
     vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
-    options = f".option reltol={reltol}" if reltol else ""
-    passes = dc_trim(counts, vddd)
-    return DECK.format(
+    options = SOLVER + (f"\n.option reltol={reltol}" if reltol else "")
+    return TRAN_DECK.format(
         header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT, options=options,
-        vdd=vdd, vddd=vddd, iref=IREF, controls=controls(widths, vddd), pixels=pixels(), columns=columns(),
+        supplies=supplies(vdd, vddd, f"{IREF * trim:.9g}"), vdd=vdd, controls=controls(widths, vddd),
+        pixels=pixels(), columns=columns(),
         az_in=AZ_IN_CLOCK * PERIOD, az_in_end=AZ_IN_CLOCK * PERIOD + AZ_EDGE,
         az_out=AZ_OUT_CLOCK * PERIOD, az_out_end=AZ_OUT_CLOCK * PERIOD + AZ_EDGE,
-        dc_passes=passes, step=step, stop=f"{END_CLOCK * PERIOD:.6g}")
+        step=step, stop=f"{END_CLOCK * PERIOD:.6g}")
+
+
+def read_trim(log):
+    """Trim, C_int and DAC currents of a trim deck's log; fails if the last pass still corrects."""
+    correction = log_value(log, "correction")
+    if abs(correction - 1) > 1e-5:
+        raise MeasureError(f"the last DC pass still corrects the trim by {correction:.7f}")
+    return log_value(log, "trim"), log_value(log, "cint"), dac_currents(log)
+
+
+def analysis_time(log):
+    times = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
+    if not times:
+        raise MeasureError("the log gives no analysis time")
+    return float(times[-1])
 
 
 def dac_currents(log):
     """DAC current by code from the last idac table of the DC run."""
     tables = re.findall(r"^Index\s+idac\s*\n-+\n((?:\d+\s+\S+\s*\n)+)", log, re.M)
     if not tables:
-        raise MeasureError("ramp.log has no idac table")
+        raise MeasureError("the trim log has no idac table")
     return [float(line.split()[1]) for line in tables[-1].strip().splitlines()]
 
 
@@ -273,22 +330,17 @@ def main():
     print(f"# corner {env.get('SIGNOFF_CORNER')}, {env['SIGNOFF_VDD']} V, {env.get('SIGNOFF_TEMP')} C, "
           f"seed {env.get('SIGNOFF_SEED')}, step {args.step}, reltol {args.reltol or 'default'}", flush=True)
 
-    log = run_deck("ramp", deck(env, args.step, args.reltol), TRANSIENT_ERRORS)
-
-    # trim and DAC figures from the DC run
-    trim = log_value(log, "trim")
-    cint = log_value(log, "cint")
-    correction = log_value(log, "correction")
-    if abs(correction - 1) > 1e-5:
-        raise MeasureError(f"the last DC pass still corrects the trim by {correction:.7f}")
-    times = [float(value) for value in re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)]
-    if len(times) == 2:
-        print(f"# DC run {times[0]:.1f} s, transient {times[1] - times[0]:.1f} s")
+    # trim by DC, then the ramp with the trim applied
+    vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
+    trim_log = run_deck("ramp_trim", trim_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd),
+                        TRANSIENT_ERRORS)
+    trim, cint, current = read_trim(trim_log)
+    log = run_deck("ramp", tran_deck(env, trim, args.step, args.reltol), TRANSIENT_ERRORS)
+    print(f"# DC run {analysis_time(trim_log):.1f} s, transient {analysis_time(log):.1f} s")
     print(f"# C_int {cint * 1e12:.4f} pF, IREF {IREF * trim * 1e6:.4f} uA")
     print(f"trim = {trim:.6f}")
 
     # binary groups against the mean unit, the one-unit group standing for one unit's error
-    current = dac_currents(log)
     unit = sum(current[1 << bit] for bit in range(4)) / 15
     groups = [current[1 << bit] / ((1 << bit) * unit) - 1 for bit in range(4)]
     print(f"# DAC unit {unit * 1e9:.3f} nA at IREF {IREF * 1e6:.2f} uA; groups 1, 2, 4, 8 against the mean unit: "

@@ -107,7 +107,7 @@ comparators in auto-zero.
 
 A column captures the code bus on the first synchronised sample that reads tripped inside the capture window, which opens
 with the capture edge that ends clock 156 + LATENCY and closes at the end of the tail. The codes are copied to CODE0 to
-CODE4 at the end of the tail. A column tripped before the window reads 0, and one that never trips reads 4095. In linear
+CODE6 at the end of the tail. A column tripped before the window reads 0, and one that never trips reads 4095. In linear
 mode (MODE 1) the conversion lasts 4,095 clocks and the row 4,259.
 
 ## Layout
@@ -119,14 +119,16 @@ centroid at the array centre (B2 on the corners, B3 on the edges, B1 and B0 with
 diagonals). Their cascodes and steering switches lie in two rows beside the array, so each switch source sits straight
 above its cascode drain. OUT has its own Metal3 track between full-width supply tracks, because a bit line that couples
 more onto OUT than its complement leaves charge on the integrator at every code change. The OTA's input pair and mirrors
-are interdigitated. The comparator's two 2 pF input capacitors lie side by side above the core, and its input pair is
-interdigitated.
+are interdigitated. The comparator's two 2 pF input capacitors lie side by side above the core. Its preamp, both
+stage-2 halves, the input capacitors and the coupling capacitors are drawn as mirror images about one axis, so GP and GM
+extract to 25.985 fF each and G2 and G2R to 5.735 and 5.746 fF (layout/wiring.py in `make layout`); X and XB differ by
+40 fF, because every mirror gate sits on XB. The input pair is interdigitated.
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) | Configuration |
 |---|---|---|---|---|
 | ramp_dac | 168.1 x 228.6 | 38,426 | 2,668 | signoff/ramp_core.toml |
 | ramp_ota | 61.4 x 41.7 | 2,562 | 239 | signoff/ramp_core.toml |
-| comparator_core | 77.4 x 95.1 | 7,361 | 228 | signoff/comparator.toml |
+| comparator_core | 77.4 x 107.1 | 8,291 | 270 | signoff/comparator.toml |
 
 Each drawn block has a configuration of kind analog, which runs the kit's KLayout DRC deck, LVS and capacitance
 extraction, and holds one row of the block on its extracted netlist. No locked limits exist for these two configurations,
@@ -145,14 +147,14 @@ benches (doc/design_notes.md, Bench times, gives the channel's time with and wit
 ## Real-number model
 
 model/maarc_channel.sv models the channel as its equations: the ramp is the sum of the selected DAC group currents over
-C_int, scaled by the integrator's gain and followed by its first-order lag; each comparator trips when the ramp's fall since
-auto-zero passes its level less a systematic offset (linear in the level between the two points where it was taken) plus
-one Gaussian draw a row, and its output rises one comparator delay later; the column latches and the sequencer are the
-project's own RTL. It runs in Icarus. benches/model_blocks.py takes every parameter from block simulations at the bench's
-corner through the sign-off's header and netlist (DC of ramp_dac at every code with the trim, AC of the integrator at the
-conversion load, the comparator's offset, delay and noise decks), and benches/model.py runs them, the transistor ramp of
-the ramp bench, then the model, and prints model_ramp_agreement, model_added_noise (with the mean error beside it) and the
-stretch row model_linear_dnl.
+C_int, scaled by the integrator's gain and followed by its first-order lag; each comparator trips when the ramp's fall
+since auto-zero passes its level less a systematic offset (linear in the level between the two points where it was
+taken) plus one Gaussian draw a row, and its output rises one comparator delay later; the column latches and the
+sequencer are the project's own RTL. It runs in Icarus. benches/model_blocks.py takes every parameter from block
+simulations at the bench's corner through the sign-off's header and netlist (the ramp bench's trim deck, a DC run of
+ramp_dac at every code with the trim; AC of the integrator at the conversion load; the comparator's offset, delay and
+noise decks), and benches/model.py runs them, the transistor ramp of the ramp bench at their trim, then the model, and
+prints model_ramp_agreement, model_added_noise (with the mean error beside it) and the stretch row model_linear_dnl.
 
 ## Logic
 
@@ -161,9 +163,11 @@ against the pattern script's tables, crossings at 0.1 and 0.9 of a step at width
 LATENCY reads within one step and LATENCY one off either way does not, the capture window and an already-tripped column,
 the tail and saturation, a mode change at row start, START held high (771-clock rows) and a START pulse in the last tail
 clock. It drives RST_N from unknown inputs and counts any X or Z on an output after reset. Widths 1 and 2 are left out of
-the crossing cases because the model's systematic offset (+0.13 mV at dv 0.05 V, half an LSB) puts a level at 0.1 of such
-a step at the edge of the latency window; the channel bench covers those codes on transistors. flow/run.sh runs the kit's
-stock OpenROAD flow under $FLOW_HOME on rtl/maarc_logic.sv (the sequencer with the five column latches it serves) at
+the crossing cases. They were left out when the comparator's systematic offset was +0.13 mV at dv 0.05 V, half an LSB,
+which put a level at 0.1 of such a step at the edge of the latency window; the comparator has been redesigned since and
+those cases have not been run again. The channel bench covers those widths on transistors, at 0.02 and 0.98 of a step.
+flow/run.sh runs the kit's stock OpenROAD flow under $FLOW_HOME on rtl/maarc_logic.sv (the sequencer with five column
+latches, two fewer than the channel's seven) at
 25 MHz with a 5% derate, and benches/logic_flow.py reads the routing violations and the setup and hold slack at the slow
 and fast corners. The flow's own `make lvs` is not called.
 

@@ -4,18 +4,18 @@ MAARC converts the column lines of an image sensor row in parallel. One ramp gen
 1.2 V sequencer steps the ramp by a width that follows photon shot noise, 6 dB below it, so a 12-bit conversion takes
 607 clocks of 25 MHz (24.28 us) instead of 4,095. A row of 771 clocks (30.84 us) fits 1,080 rows at 30 frames a second.
 The IP is built on IHP SG13G2: the analog blocks use sg13_hv devices on VDDA and the logic uses sg13g2 standard cells on
-VDDD. The deliverable is the channel: the ramp generator, the bias generator, seven level shifters, five comparator
-columns with their latches and the sequencer, and a load that stands for the other 59 columns.
+VDDD. The deliverable is the channel: the ramp generator, the bias generator, seven level shifters, seven comparator
+columns with their latches and the sequencer, and a load that stands for the other 57 columns.
 
 ```
-             IREF  IBIAS                                           PIX0..PIX4 (and 59 more columns)
+             IREF  IBIAS                                           PIX0..PIX6 (and 57 more columns)
                |     |                                                  |
-               |  +--------+  VTOP, VCM, VBP                        +---v--------+   TRIP0..4   +----------------------+
-               |  |bias_gen|-------------------------------+------->| comparator |------------->| maarc_column_latch x5|--> CODE0..4
-               |  +--------+           IB_OTA              |        |  (x5, AZ)  |   kit inv    +----------------------+
+               |  +--------+  VTOP, VCM, VBP                        +---v--------+   TRIP0..6   +----------------------+
+               |  |bias_gen|-------------------------------+------->| comparator |------------->| maarc_column_latch x7|--> CODE0..6
+               |  +--------+           IB_OTA              |        |  (x7, AZ)  |   kit inv    +----------------------+
                v                         |                 |        +---^--------+                     ^ code bus
         +-------------+   +----------+   |   +--------+    |  RAMP      |                              |
-        |  ramp_dac   |-->| ramp_ota |<--+---|C_int   |----+------------+----> column_load (59)        |
+        |  ramp_dac   |-->| ramp_ota |<--+---|C_int   |----+------------+----> column_load (57)        |
         | 4-bit units |   | folded   |       |10 pF   |                                                |
         +-------------+   | cascode  |       |+reset  |                                       +-----------------+
                ^          +----------+       +--------+                                       | maarc_sequencer |
@@ -28,16 +28,16 @@ columns with their latches and the sequencer, and a load that stands for the oth
 | Pin | Direction | Range | Use |
 |---|---|---|---|
 | VDDA, VSSA | supply | 2.97 to 3.63 V | Analog blocks |
-| VDDD, VSSD | supply | 1.08 to 1.32 V | Level shifter inputs, comparator output inverters, logic |
+| VDDD, VSSD | supply | 1.08 to 1.32 V | Level shifter inputs, the comparators' fourth stages and output inverters, logic |
 | IBIAS | in | 10 uA into the pin | Bias of the OTA, the comparators and the references |
 | IREF | in | 0.98 uA into the pin before the trim, 0.85 to 1.04 uA after it | DAC reference, set once by the gain trim |
-| PIX0 to PIX4 | in | reset level 2.0 V, signal 0 to 1.0 V below it | Column lines from the pixel source followers |
+| PIX0 to PIX6 | in | reset level 2.0 V, signal 0 to 1.0 V below it | Column lines from the pixel source followers |
 | CLK | in | VDDD, 25 MHz | Sequencer clock |
 | RST_N | in | VDDD | Synchronous reset, active low |
 | MODE[1:0] | in | VDDD | 0 is -6 dB, 1 is linear, 2 is kept for a 0 dB mode |
 | START | in | VDDD | Starts a row when it is high while the sequencer is idle or in the last tail clock |
 | LATENCY[2:0] | in | VDDD, default 4 | Code-bus delay in clocks |
-| CODE0 to CODE4 [11:0] | out | VDDD | Captured codes, valid for the whole next row |
+| CODE0 to CODE6 [11:0] | out | VDDD | Captured codes, valid for the whole next row |
 | RAMP | out | 1.8 V falling to 0.8 V | Ramp line, a probe point |
 
 The IREF range after the trim is the spread of the trim factor over the three corners. The pixel reset level is the one
@@ -132,7 +132,7 @@ START is a level. It is sampled while the sequencer is idle and in the last tail
 every 771 clocks. A column captures the code bus on the first synchronised sample that reads tripped inside the capture
 window, which opens at the first conversion clock plus LATENCY and closes at the end of the tail. A column that is
 already tripped when the window opens reads 0, and one that never trips reads 4095. The codes are copied to CODE0 to
-CODE4 at the end of the tail.
+CODE6 at the end of the tail.
 
 LATENCY must be the ceiling of the delay from the ideal crossing to the capture (ramp lag, comparator delay, the two-flop
 synchroniser and the capture edge). A level at a fraction f of a step of width W reads W · ceil(f + d - LATENCY) past the
@@ -169,11 +169,12 @@ release of stage 2, from the comparator noise bench's .noise runs on the extract
 |---|---|---|---|
 | ramp_dac | layout/ramp_core.py | 168.1 x 228.6 | 38,426 |
 | ramp_ota | layout/ramp_core.py | 61.4 x 41.7 | 2,562 |
-| comparator_core | layout/comparator.py | 77.4 x 95.1 | 7,361 |
+| comparator_core | layout/comparator.py | 77.4 x 107.1 | 8,291 |
 
 The 16 DAC unit sources sit in a 4 x 4 common-centroid array inside a ring of dummies, with their cascodes and switches
-beside it; the OTA's input pair and mirrors and the comparator's input pair are interdigitated, and the comparator's two
-input capacitors lie side by side. Each passes the kit's KLayout DRC deck and LVS in its own sign-off configuration.
+beside it; the OTA's input pair and mirrors and the comparator's input pair are interdigitated. The comparator's two
+input capacitors lie side by side, and its preamp, stage-2 halves and capacitors are mirror images about one axis, so GP
+and GM carry 25.985 fF of wiring each (`make layout`). Each passes the kit's KLayout DRC deck and LVS in its own sign-off configuration.
 
 ![ramp_dac](img/ramp_dac.png)
 ![ramp_ota](img/ramp_ota.png)

@@ -133,6 +133,25 @@ wiring and the az_out edge. The benches were rewritten first and the comparator 
   preamps' kickback into C_in, and this set ramp_error in most mismatch samples (ramp bench, before the VBP filter grew to
   20 pF). It stays inside the row.
 
+- After the comparator redesign, the clean-clone `.ci/run` on a slower 8-core machine (AMD EPYC) stopped both ss_cold
+  ramp runs at their 10-minute limit, while 12 jobs shared the 8 cores. Alone on a core the maarc ramp deck took 320 s
+  at tt and 600 s at ss_cold (scratch copies of the CI decks, 22:08 UTC): 64 and 196 s of DC operating points, which
+  restart with gmin stepping at every code with five comparators and column_load in the circuit, and a transient whose
+  sparse solver cost most at ss_cold. ngspice's KLU solver gave the same ramp (within 0.03 uV at every clock edge and
+  2 uV anywhere) in 231 and 242 s, and a DC deck without the columns, which draw no DC current from the DAC, gives the
+  trim within 3.3 ppm in 30 s. The bench now runs a trim deck and then the transient, both with KLU: 219 s at tt and at
+  ss_cold (`signoff sim signoff/maarc.toml ramp --corner ss_cold,tt`, 22:24 UTC, beside five other runs), with
+  ramp_error 0.2457 and 0.2306 mV against 0.2452 and 0.2302 mV before. reltol 1e-3 was tried as well and moved the ramp
+  by 27.5 uV in the conversion, over the 25 uV allowed, so reltol stays 1e-4. The model bench's block runs use the same
+  trim deck, and its transistor ramp takes their trim.
+
+- The channel bench took 26.5 minutes at tt alone on a core of the same machine (a copy of the CI deck, 22:19 UTC),
+  past its 20-minute budget. KLU gave every code and every trip time of both rows unchanged (within
+  0.1 ps) and the ramp within 0.8 uV over both rows, in 1,390 s in place of 1,587 s at tt. The trim copy of ramp_dac,
+  whose 127 static transistors the transient evaluated at every step, cost about a fifth of the run (324 s against
+  267 s for the first 12 us at tt): the channel is now a command bench, benches/channel.py, which runs the copy's
+  operating point alone in a DC deck, takes the same trim from it and runs benches/channel.sp with IREF in place.
+
 ### Ramp core layout
 
 - The NWell ended 0.3 um past the ties at the top edge, under the 0.62 um of NW.e1 in thick oxide. It now extends 0.7 um.
@@ -342,14 +361,18 @@ line, so the script now reads the rest of the figures from the run's own logs.
 
 ## gm/ID choices
 
-The tables come from `make tables` (build/tables/gmid_hv.csv).
+The tables come from `make tables` (build/tables/gmid_hv.csv). The comparator's figures are from an operating point of
+its schematic with bias_gen at tt and 27 C, in auto-zero with each stage-2 switch closed (a scratch ngspice deck
+outside CI).
 
 | Block | Device | Choice |
 |---|---|---|
-| comparator | input pair, sg13_hv_pmos 24u/0.5u | 15.5 uA a side, gm 180 uS, gm/ID 11.6 |
-| comparator | mirror load, sg13_hv_nmos in 0.35u fingers, L = 3u | gm/ID 5, so its thermal noise power is 0.43 of the pair's and its flicker noise small |
-| comparator | stages 2 and 3, sg13_hv_nmos 1.4u/0.45u | gm/ID 11.6 at 5 uA, narrow for a small Miller load |
-| comparator | tail, sg13_hv_pmos 12u/2u | six copies of the column bias unit, 31 uA |
+| comparator | input pair, sg13_hv_pmos 18u/0.4u in ten fingers | 15.5 uA a side at gm/ID 11.7 (gm 182 uS); 18u x 0.4u keeps the ramp's load change under 0.5 pF |
+| comparator | mirror load, sg13_hv_nmos in 0.35u fingers, L = 3u | gm/ID 5.0, so its thermal noise power is 0.43 of the pair's and its flicker noise small; one diode finger of 31 sets the gain near 23 |
+| comparator | stage-2 halves, sg13_hv_nmos 1.4u/0.45u with a 0.35u/1u diode | 2.9 uA at gm/ID 14.4 in the input device, 0.27 uA in the diode, which sets the gain near 9 |
+| comparator | stage-3 pair, sg13_hv_pmos 2u/0.45u, mirror sg13_hv_nmos 0.75u/0.5u | 5.2 uA a side at gm/ID 7.0, the mirror at 8.2; a small pair keeps the Miller load on D2 and D2R small |
+| comparator | stage 4, sg13_hv_nmos 0.5u/0.5u with sg13_lv_pmos 0.5u/0.13u | 3.2 uA at gm/ID 8.4, the same density as stage 3's mirror, so it switches where D3 crosses MB |
+| comparator | tails and loads, sg13_hv_pmos L = 2u | copies of the column bias unit at gm/ID 3.3: 31 uA in the preamp, 10.4 uA in stage 3, 3.2 uA in each stage-2 half |
 | level_up | pull-downs, sg13_hv_nmos 8u/0.45u | sized at the split-supply crossing, about 22 uA/um at VGS 1.08 V |
 
 ## Bench times
