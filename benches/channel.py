@@ -16,9 +16,9 @@ from maarc.measure.common import TRANSIENT_ERRORS, MeasureError, log_value, run,
 # unit carries LSB * C_int / T. The unit current comes from the operating point of a copy of ramp_dac at
 # code 15 with its output held at VTOP, and C_int from the kit's MIM parameters for the 81.6 um square of
 # ramp_gen (the ramp bench's AC run measures the same 10.0009 pF at tt). The copy used to sit in the
-# channel's transient, where its static devices cost about a third of the run, so it runs here on its own
-# and the channel starts with the trim in place: after a step of IREF the DAC reference settles with a
-# time constant of about 5 us.
+# channel's transient, where its static devices cost about a fifth of the run, so its operating point runs
+# here on its own and the channel starts with the trim in place: after a step of IREF the DAC reference
+# settles with a time constant of about 5 us.
 TRIM_DECK = """\
 MAARC channel trim: unit current of a ramp_dac copy at code 15
 .include {header}

@@ -83,9 +83,9 @@ so centring these columns needs a faster comparator; doc/design_notes.md gives t
 The worst ramp_error_mismatch sample is 0.350 mV (sample 1 of 20 at tt; mean 0.27 mV), and the worst comparator_offset
 sample is -0.70 mV (dv 0.95 V, sample 28 of 30 at tt), against a sigma of 0.254 mV. ramp_power is the average over row 2
 of the VDDA and VDDD supplies of ramp_gen, bias_gen and the seven level shifters, plus the power delivered into the IBIAS
-and IREF pins. column_power is the average over row 2 of one column's VDDA and VDDD supplies (the comparator and its
-output inverter), the mean of the five columns. The 59 columns of column_load have a supply of their own that neither
-figure counts.
+and IREF pins. column_power is the average over row 2 of one column's VDDA and VDDD supplies (the comparator on VDDA,
+its fourth stage and output inverter on VDDD), the mean of the seven columns. The 57 columns of column_load have supplies of their
+own that neither figure counts.
 
 ## Row timing
 

@@ -150,7 +150,10 @@ wiring and the az_out edge. The benches were rewritten first and the comparator 
   0.1 ps) and the ramp within 0.8 uV over both rows, in 1,390 s in place of 1,587 s at tt. The trim copy of ramp_dac,
   whose 127 static transistors the transient evaluated at every step, cost about a fifth of the run (324 s against
   267 s for the first 12 us at tt): the channel is now a command bench, benches/channel.py, which runs the copy's
-  operating point alone in a DC deck, takes the same trim from it and runs benches/channel.sp with IREF in place.
+  operating point alone in a DC deck, takes the trim from it and runs benches/channel.sp with IREF in place. The
+  trim read 0.871285 at ff_hot in the DC deck against 0.871262 read 40 ns into the transient before (26 ppm, 0.1 LSB
+  at the top of the ramp), which moved the smallest margin from 0.171 to 0.164 clocks and left every code the same;
+  the run took 1,071 s beside five other runs (`signoff sim signoff/maarc.toml channel --corner ff_hot`, 22:41 UTC).
 
 ### Ramp core layout
 
