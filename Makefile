@@ -3,8 +3,9 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 JOBS ?= $(shell nproc)
-# the drawn blocks' configurations run beside the main one, on two cores each
-SMALL_JOBS ?= 2
+# the drawn blocks' configurations run beside the main one, on one core each, so that the main one's runs
+# share 8 cores with two others at most
+SMALL_JOBS ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL := rtl/maarc_sequencer.sv rtl/maarc_column_latch.sv rtl/maarc_cosim.sv

@@ -53,8 +53,8 @@ SOLVER = ".option klu"
 # The columns draw no DC current from the DAC, VG or VTOP, so the trim is found without them. At tt and
 # ss_cold the trim moved by 3.3 ppm and the ramp by 3.3 uV from a deck that trims with the columns in
 # place, and the DC run took 30 s in place of 58 to 196 s.
-TRIM_DECK = """\
-MAARC ramp trim: DAC currents at every code in use and C_int
+# What both decks hold: the ramp generator as its two halves, so that the trim deck can hold the virtual ground
+RAMP_GEN = """\
 .include {header}
 .include {netlist}
 .include {root}/cells/ramp_gen.spice
@@ -64,10 +64,13 @@ MAARC ramp trim: DAC currents at every code in use and C_int
 * DAC bits and ramp reset: sequencer levels into kit buffers, then level shifters
 {controls}
 
-* ramp generator as its two halves, so that the virtual ground can be held
 xdac vdda 0 iref vtop b0 b0b b1 b1b b2 b2b b3 b3b vg ramp_dac
 xint vdda 0 ib_ota vtop rst rstb vg ramp ramp_integrator
+"""
 
+TRIM_DECK = """\
+MAARC ramp trim: DAC currents at every code in use and C_int
+{ramp_gen}
 * DC fixtures on the virtual ground, the ramp and VTOP, 1 Ohm once the reset level is known
 vhold hold 0 dc 1.8
 rhold hold vg 1e15
@@ -127,18 +130,7 @@ rusage time
 
 TRAN_DECK = """\
 MAARC ramp bench, -6 dB ramp at the conversion load with the trim applied
-.include {header}
-.include {netlist}
-.include {root}/cells/ramp_gen.spice
-.include {root}/cells/comparator.spice
-{options}
-
-{supplies}
-* DAC bits and ramp reset: sequencer levels into kit buffers, then level shifters
-{controls}
-
-xdac vdda 0 iref vtop b0 b0b b1 b1b b2 b2b b3 b3b vg ramp_dac
-xint vdda 0 ib_ota vtop rst rstb vg ramp ramp_integrator
+{ramp_gen}.include {root}/cells/comparator.spice
 
 * auto-zero at the start sets the floating gates, then the inputs stay released
 vazi sazi 0 dc {vdd} pwl(0 {vdd} {az_in} {vdd} {az_in_end} 0)
@@ -274,9 +266,9 @@ def trim_deck(header, netlist, vdd, vddd):
     """DC deck: the DAC current at every code of the -6 dB pattern, C_int, VTOP and the trim."""
     widths = pattern.widths("-6db")
     counts = Counter(widths)
-    return TRIM_DECK.format(
-        header=header, netlist=netlist, root=ROOT, options=SOLVER, supplies=supplies(vdd, vddd, IREF),
-        controls=controls(widths, vddd), dc_passes=dc_trim(counts, vddd), widest=max(counts))
+    ramp_gen = RAMP_GEN.format(header=header, netlist=netlist, root=ROOT, options=SOLVER,
+                               supplies=supplies(vdd, vddd, IREF), controls=controls(widths, vddd))
+    return TRIM_DECK.format(ramp_gen=ramp_gen, dc_passes=dc_trim(counts, vddd), widest=max(counts))
 
 
 def tran_deck(env, trim, step, reltol=""):
@@ -284,10 +276,11 @@ def tran_deck(env, trim, step, reltol=""):
     widths = pattern.widths("-6db")
     vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
     options = SOLVER + (f"\n.option reltol={reltol}" if reltol else "")
+    ramp_gen = RAMP_GEN.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
+                               options=options, supplies=supplies(vdd, vddd, f"{IREF * trim:.9g}"),
+                               controls=controls(widths, vddd))
     return TRAN_DECK.format(
-        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT, options=options,
-        supplies=supplies(vdd, vddd, f"{IREF * trim:.9g}"), vdd=vdd, controls=controls(widths, vddd),
-        pixels=pixels(), columns=columns(),
+        ramp_gen=ramp_gen, root=ROOT, vdd=vdd, pixels=pixels(), columns=columns(),
         az_in=AZ_IN_CLOCK * PERIOD, az_in_end=AZ_IN_CLOCK * PERIOD + AZ_EDGE,
         az_out=AZ_OUT_CLOCK * PERIOD, az_out_end=AZ_OUT_CLOCK * PERIOD + AZ_EDGE,
         step=step, stop=f"{END_CLOCK * PERIOD:.6g}")

@@ -72,9 +72,10 @@ The last column names the test or run that covers the case today, or says plainl
      - comparator_noise; ``tests/test_pattern.py``
    * - The channel bench took about 80 minutes a corner, against 20 minutes and CI's 30
      - Serious
-     - The trim is read from the operating point of a trim copy of ramp_dac before the first row, so one
-       transient of two rows remains; the deck's 5 ns step was compared with a 1 ns step (design notes)
-     - Bench time table in ``doc/design_notes.md`` and CI's wall time
+     - The trim is read from the operating point of a copy of ramp_dac in a DC deck of its own before the transient,
+       so one transient of two rows remains and the copy's devices are not in it; the deck's 5 ns step was compared
+       with a 1 ns step, and KLU with the default solver (design notes)
+     - Bench times in the design notes and CI's wall time
    * - The noise estimate counted switch noise and flicker noise that auto-zero cancels
      - Serious
      - Stored term taken with the input switches open and weighted by the double-sampling window, coupling capacitor

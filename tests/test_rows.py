@@ -79,3 +79,37 @@ def test_own_rows_come_from_the_configuration():
     names = [spec["name"] for spec in rows.own_rows("maarc")]
     assert "comparator_mean_offset" in names and "ramp_load_change" in names
     assert all(spec["own"] for spec in rows.own_rows("maarc"))
+
+
+def write_channel(folder, corners, text):
+    for corner in corners:
+        run = folder / "spec" / "channel" / corner
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(text)
+
+
+CHANNEL_LOG = """# r1_c0: level 50.90, code 51, p -0.671, r -1.571, every position -0.570 steps, margin 0.430 clocks
+# r2_c4: level 4200.00, code 4095, error +0.000 steps, margin not applicable: the level lies past the tail's last step, so the column never trips
+"""
+
+
+def test_channel_codes_and_margins_read_back(tmp_path):
+    write_channel(tmp_path, rows.CORNERS, CHANNEL_LOG)
+    columns = rows.channel_columns(tmp_path)
+    assert columns[(1, 0)]["tt"] == (51, 0.43)
+    assert columns[(2, 4)]["ff_hot"] == (4095, None)
+    table = rows.codes_table(columns, "a run")
+    assert "| 1, 0 | 50.9 | 51 | 51 | 51 | 0.430 | 0.430 | 0.430 |" in table
+    assert "past the last step" in table
+
+
+def test_channel_corner_missing_fails(tmp_path):
+    write_channel(tmp_path, rows.CORNERS[:2], CHANNEL_LOG)
+    with pytest.raises(rows.RowsError, match="ff_hot"):
+        rows.channel_columns(tmp_path)
+
+
+def test_channel_line_without_margin_fails(tmp_path):
+    write_channel(tmp_path, rows.CORNERS, "# r1_c0: level 50.90, code 51, p -0.671, every position -0.570 steps\n")
+    with pytest.raises(rows.RowsError, match="no margin"):
+        rows.channel_columns(tmp_path)

@@ -327,37 +327,42 @@ PMOS.
 | ff_passives_wcs | ff | 3.63 | 85 | wcs | 1.32 |
 | split_supply | ss | 3.63 | -20 | wcs | 1.08 |
 
-The table comes from `make crossings` started at 07:31 UTC (36 runs, 9.3 minutes of wall time and 16.5 minutes of
-CPU), after the comparator joined the ramp core on its extracted netlist with merged fingers. ramp_dac, ramp_ota and
-comparator_core are simulated from their extracted layouts and every other block from its schematic, without mismatch.
-No figure misses its row. For comparator_offset the figure is the nominal trip error, not the sigma of 30 samples that
-the row bounds, and comparator_delay runs at the crossing's own temperature.
+The table comes from `make crossings` started at 22:49 UTC on the day of the comparator redesign (41 runs, 15.1 minutes
+of wall time and 27.7 minutes of CPU, commit ce4185a), with ramp_dac, ramp_ota and the redesigned comparator_core
+simulated from their extracted layouts and every other block from its schematic, without mismatch. No figure misses
+its row. For comparator_offset the figure is the nominal trip error at the conversion's slowest slope (offset_mv), not
+the sigma of 30 samples that the row bounds, with the static trip point beside it; comparator_delay runs at the
+crossing's own temperature.
 
 | Figure | Limit | ss_cold_high | ss_hot | ff_hot_low | ss_passives_bcs | ff_passives_wcs | split_supply |
 |---|---|---|---|---|---|---|---|
 | level_up delay, rise and fall (ns) | no row | 1.30, 1.53 | 2.02, 2.31 | 1.24, 1.54 | 1.61, 1.84 | 1.07, 1.37 | 1.75, 1.94 |
-| integrator_loop phase margin, az 0 and 1 (deg) | 60 | 79.9, 94.5 | 80.8, 95.1 | 79.8, 94.6 | 79.4, 94.7 | 80.3, 94.3 | |
-| ramp error (mV) | 1.0 | 0.188 | 0.307 | 0.212 | 0.172 | 0.260 | |
-| comparator_az_loop phase margin (deg) | 60 | 98.8 | 98.8 | 98.9 | 98.1 | 99.2 | |
-| comparator offset, dv 0.05 and 0.95 V (mV) | 1.0 sigma | 0.089, -0.289 | 0.123, -0.267 | 0.174, -0.278 | 0.172, -0.286 | 0.082, -0.299 | |
-| comparator_delay (ns) | 15 | 12.93 | 14.49 | 7.92 | 8.46 | 14.90 | |
-| comparator_noise (uV) | 120 | 64.2 | 75.5 | 77.6 | 66.4 | 75.0 | |
+| integrator_loop phase margin, az 0 and 1 (deg) | 60 | 78.0, 94.5 | 79.1, 95.1 | 77.6, 94.6 | 77.2, 94.7 | 78.4, 94.3 | |
+| ramp error (mV) | 1.0 | 0.229 | 0.264 | 0.265 | 0.139 | 0.217 | |
+| comparator_az_loop phase margin (deg) | 60 | 106.1 | 109.2 | 107.0 | 106.0 | 108.0 | |
+| comparator offset at the slowest slope, dv 0.05 and 0.95 V (mV) | 1.0 sigma | -0.066, -0.068 | -0.083, -0.083 | -0.080, -0.083 | -0.067, -0.069 | -0.081, -0.083 | |
+| comparator static trip point, dv 0.05 and 0.95 V (mV) | own row, 0.05 | 0.000, -0.003 | 0.001, -0.002 | -0.001, -0.007 | 0.003, 0.000 | -0.004, -0.008 | |
+| comparator_delay (ns) | 15, own target 12 | 9.21 | 11.81 | 9.81 | 8.62 | 10.63 | |
+| comparator_noise (uV) | 120 | 92.5 | 104.1 | 103.9 | 93.3 | 102.7 | |
+| ramp load change, 59 columns crossing at 50 and 3900 LSB (pF) | own row, 0.5 | 0.386, 0.403 | 0.382, 0.459 | 0.394, 0.494 | 0.320, 0.443 | 0.265, 0.457 | |
 
-On the schematic comparator (`make crossings` at 03:27 UTC) the delay was 12.29, 12.68, 11.48, 9.74 and 7.90 ns at the
-same crossings. The extracted core is slowest at ff_passives_wcs (fast devices, 3.63 V and 85 C with the wcs MIM and
-wiring capacitance), 14.90 ns against the specification's 15 ns, so that crossing has the least margin of any figure.
+Two figures have less margin at a crossing than at any locked corner. The ramp's load changes by 0.494 pF at ff_hot_low
+(fast devices at 2.97 V and 85 C) while the flat field crosses at 3900 LSB, against the project's 0.5 pF and 0.457 pF at
+ff_hot. The comparator's delay is longest at ss_hot, 11.81 ns, the same as at ss_cold and 85 C, against its 12 ns target.
+The integrator's phase margin fell by about 2 degrees from the last crossings (79.4 to 80.8 deg at az 0) once
+column_load carried every stage of the comparator; it stays 17 degrees above its row.
 
-The channel ran at ss_cold_high and ff_hot_low in an earlier `make crossings CROSSINGS=--channel` (01:41 UTC), on the
-schematic of every block and on the comparator before its stage-2 switch became 1.2 um wide. Both gave a code error of
-0.1 steps with the ten codes of the locked corners, 0.512 and 0.410 mW of ramp power, and 145 and 117 uW a column.
+The channel ran at ss_cold_high and ff_hot_low in an earlier `make crossings CROSSINGS=--channel` (01:41 UTC, before the
+comparator redesign), on the schematic of every block and on the comparator before its stage-2 switch
+became 1.2 um wide. Both gave a code error of 0.1 steps with the ten codes of the locked corners, 0.512 and 0.410 mW of
+ramp power, and 145 and 117 uW a column. It has not been run at the crossings since.
 
-Two figures lie outside the range of the locked corners while they still meet their limits. The ramp error is highest at
-ss_hot and ff_passives_wcs, the only runs that pair the wcs MIM capacitance (C_int 11.0 pF) with 85 C, where the ramp lags
-55 and 52 ns instead of 38 to 49 ns, because the lag follows (C_int + C_L)/gm. The worst edge is the same at every corner
-(edge 587, at 3804 LSB). The level shifter is slowest at ss_hot. A scratch bench that also times the core nodes
-showed the core switching in 0.71 and 0.78 ns there, so the extra time is the VDDA output buffer driving 5 pF at
-2.97 V and 85 C. No row bounds the level shifter, and its delay reaches the channel only through the DAC edges, which the
-ramp bench includes.
+The ramp error at the crossings stays within 0.139 to 0.265 mV. The ramp lags most at ss_hot and ff_passives_wcs, 53.5 and
+50.8 ns against 43 to 44 ns at the locked corners, the only runs that pair the wcs MIM capacitance (C_int 11.0 pF) with
+85 C, because the lag follows (C_int + C_L)/gm. The level shifter is slowest at ss_hot. A scratch bench that also timed
+the core nodes showed the core switching in 0.71 and 0.78 ns there, so the extra time is the VDDA output buffer driving
+5 pF at 2.97 V and 85 C. No row bounds the level shifter, and its delay reaches the channel only through the DAC edges,
+which the ramp bench includes.
 
 The first run with the channel reported both channel runs as failed. They had run, but signoff shortens a long figure
 line, so the script now reads the rest of the figures from the run's own logs.
@@ -380,44 +385,53 @@ outside CI).
 
 ## Bench times
 
-Each bench runs on one thread (the flow on two). The times below are from the `.ci/run` of commit 6c95231 from a clean
-clone on 8 cores (08:48 to 09:14 UTC), where the three configurations run side by side (signoff/maarc.toml at `-j 8`,
-the two drawn blocks' at `-j 2` each), so the machine carries up to 12 jobs and one run is slower than on a quiet machine.
-Each time is that of the run's folder, from its first file to its last. ramp_dac, ramp_ota and comparator_core are
-extracted, with merged fingers, in every bench.
+Each bench runs on one thread (the flow on two). The times below are from the `.ci/run` of commit 5b12f3b from a clean
+clone on 8 cores of an AMD EPYC machine (23:05 to 23:48 UTC), where the three configurations ran side by side
+(signoff/maarc.toml at `-j 8`, the two drawn blocks' at `-j 2` each), so the machine carried up to 12 jobs and one run
+was slower than on a quiet machine. Each time is that of the run's folder, from its first file to its last. ramp_dac,
+ramp_ota and comparator_core are extracted, with merged fingers, in every bench.
 
-| Configuration | Bench or check | Runs in CI | Time of one run | CPU time in CI |
+| Configuration | Bench or check | Runs in CI | Time of one run | Sum of the runs' times |
 |---|---|---|---|---|
-| maarc | channel | 3 corners | 832 to 852 s (13.9 to 14.2 min) | 42 min |
-| maarc | ramp | 3 corners and 20 samples | 143 to 292 s, samples 116 to 191 s | 57 min |
-| maarc | integrator_loop | 3 corners, 2 loads | 3 to 7 s | under 1 min |
-| maarc | comparator_offset | 30 samples at 2 levels, tt | 3 to 6 s | 4 min |
-| maarc | comparator_noise | 3 corners | 3 to 4 s | under 1 min |
-| maarc | comparator_delay | 3 corners, 3 temperatures | 22 to 26 s | 3 min |
-| maarc | comparator_az_loop | 3 corners | 1 s | under 1 min |
-| maarc | model (block runs, transistor ramp, model) | 3 corners | 238 to 350 s | 14 min |
-| maarc | logic_bench | 1 | 60 s | 1 min |
-| maarc | logic_flow (two threads) | 1 | 222 s | 7 min |
-| maarc | fault column_bias_length | comparator_delay again | 99 s in all | 4 min |
-| maarc | fault latency_short | logic_bench again | 54 s | 1 min |
-| maarc | fault ota_bias_width | model at 3 corners again | 185 to 288 s a corner, 383 s in all | 11 min |
-| ramp_core | DRC, LVS and extraction of ramp_dac and ramp_ota | 1 | 16 s | under 1 min |
-| ramp_core | ramp (extracted) | 3 corners | 136 to 269 s | 10 min |
-| ramp_core | fault unit_array_slot | LVS again | 9 s | under 1 min |
-| comparator | DRC, LVS and extraction of comparator_core | 1 | 22 s | under 1 min |
-| comparator | comparator_delay (extracted) | 3 corners, 3 temperatures | 26 to 41 s | 5 min |
-| Total | | | | about 161 min of CPU |
+| maarc | channel (DC trim, then two rows) | 3 corners | 1,312 to 1,354 s (21.9 to 22.6 min) | 67 min |
+| maarc | ramp (DC trim, then the row) | 3 corners and 20 samples | 221 to 383 s | 102 min |
+| maarc | integrator_loop | 3 corners, 2 loads | 10 to 12 s | 1 min |
+| maarc | comparator_offset | 30 samples at 2 levels at tt, and both levels at each corner | 7 to 13 s | 10 min |
+| maarc | comparator_noise | 3 corners | 6 to 10 s | under 1 min |
+| maarc | comparator_delay | 3 corners, 3 temperatures | 44 to 59 s | 8 min |
+| maarc | comparator_az_loop | 3 corners | 1 to 2 s | under 1 min |
+| maarc | ramp_load | 3 corners, 2 levels | 7 to 10 s | 1 min |
+| maarc | model (block runs, transistor ramp, model) | 3 corners | 350 to 356 s | 18 min |
+| maarc | logic_bench | 1 | 101 s | 2 min |
+| maarc | logic_flow (two threads) | 1 | 328 s | 6 min |
+| maarc | fault column_bias_length | comparator_delay again | 42 to 59 s | 7 min |
+| maarc | fault latency_short | logic_bench again | 117 s | 2 min |
+| maarc | fault ota_bias_width | model at 3 corners again | 367 to 434 s | 20 min |
+| ramp_core | ramp (extracted) | 3 corners | 260 to 330 s | 15 min |
+| comparator | comparator_delay (extracted) | 3 corners, 3 temperatures | 58 to 100 s | 12 min |
+| Total | | | | about 270 min |
 
-`.ci/run` took 25 minutes 41 seconds of wall time (1,541 s) and about 161 CPU-minutes. The channel corners set the first
-14 minutes; the model's three corners start as the channel ends and the faults after every row, so the model bench and
-its fault (about 6 minutes each) set the rest. On 2 cores the 161 CPU-minutes would take about 81 minutes, within the
-120 minutes at which CI is stopped. With Magic's fingers unmerged, the channel with five extracted comparators was
-still running after 24 minutes of CPU a corner and was stopped; with merged fingers it takes 14 minutes. The crossings
-(`make crossings`, outside CI) took 9.3 minutes of wall time and 16.5 of CPU on two cores at 07:31 UTC.
+`.ci/run` took 42 minutes 38 seconds of wall time (2,558 s), over the 30 minutes that CI is given on 8 cores, and its
+runs sum to about 270 minutes, over the 200 CPU-minutes of the plan. signoff reported the rows of signoff/maarc.toml in
+1,746 s and its faults in 778 s. Two things set it. The channel's three corners start first and take 22 minutes beside
+the ramp's 23 runs, and signoff started the model bench only when the channel's runs ended, so the model's 6 minutes
+followed them; then the faults ran after every row, and the ota_bias_width fault's three model runs took two rounds of
+about 7 minutes. On this machine a ramp run takes 219 s and the channel 18 minutes beside five other runs; on the faster
+machine where the budgets were first met, with the old comparator, CI's ramp runs took 143 to 292 s and its channel
+runs 14 minutes. The configuration now
+lists the model and the flow right after the channel, so that they start beside it, and the drawn blocks run at `-j 1`
+each, so that at most 10 jobs share the 8 cores; the next run below gives the effect.
 
-The `.ci/run` of the next commit, 3955ba0, which changed documents, the layout pictures' stamp and the model's start of
-comparisons (folded into one task, with the same draws), gave the same figure for every row and took 22 minutes 21 seconds (1,341 s, 09:28 to
-09:50 UTC).
+The ramp runs of 221 to 383 s in CI are past the ramp's 4-minute budget under that load, and the channel's 22 minutes
+past its 20; each was cut before this run, as the design failures under Ramp generator say (KLU, and DC trim decks of
+their own): before the cuts the ss_cold ramp runs stopped at their 10-minute limit, and the channel took 26.5 minutes
+alone on a core.
+
+Earlier, on a faster 8-core machine, the `.ci/run` of commit 6c95231 (08:48 to 09:14 UTC) took 25 minutes 41 seconds and
+about 161 CPU-minutes, with the channel at 13.9 to 14.2 minutes a corner, and that of commit 3955ba0 (09:28 to
+09:50 UTC) 22 minutes 21 seconds. With Magic's fingers unmerged, the channel with five extracted comparators was still
+running after 24 minutes of CPU a corner and was stopped; with merged fingers it took 14 minutes there. The crossings
+(`make crossings`, outside CI) took 15.1 minutes of wall time and 27.7 of CPU on two cores at 22:49 UTC.
 
 The channel deck steps at most 5 ns with reltol 1e-4. It was compared at tt with the same deck at 1 ns (plain ngspice runs
 of the signoff deck with the ramp and the five comparator outputs written out, outside CI; 15 and 24 minutes). Every trip
