@@ -50,7 +50,8 @@ layout. Figures before the layout sections are from the schematic.
   trip by 16 ns. The comparator has a systematic offset of +0.13 mV at ff_hot and dv 0.05 V (every one of 30 samples
   between +0.065 and +0.21 mV, `signoff sim signoff/maarc.toml comparator_offset --corner ff_hot --samples 30`), about
   20 ns at that slope, from the stage-2 switch and its dummy, whose charge balance follows the corner. The figure meets
-  channel_corners (2 steps) and is left open with the extracted delay below.
+  channel_corners (2 steps) and is left open with the extracted delay below. The comparator redesign (below) closed
+  it: both levels read 51 and 5 at every corner with 0.38 to 0.43 clocks of margin (`.ci/run` of commit 5b12f3b).
 
 ### Comparator
 
@@ -418,9 +419,10 @@ the ramp's 23 runs, and signoff started the model bench only when the channel's 
 followed them; then the faults ran after every row, and the ota_bias_width fault's three model runs took two rounds of
 about 7 minutes. On this machine a ramp run takes 219 s and the channel 18 minutes beside five other runs; on the faster
 machine where the budgets were first met, with the old comparator, CI's ramp runs took 143 to 292 s and its channel
-runs 14 minutes. The configuration now
-lists the model and the flow right after the channel, so that they start beside it, and the drawn blocks run at `-j 1`
-each, so that at most 10 jobs share the 8 cores; the next run below gives the effect.
+runs 14 minutes. signoff starts the runs
+in the order of the rows, which the locked limits set, so the model's runs cannot be moved ahead of the ramp's samples
+by the configuration (a run with the model's bench listed first started the ramp beside the channel all the same). The
+drawn blocks now run at `-j 1` each, so that at most 10 jobs share the 8 cores; the next run below gives the effect.
 
 The ramp runs of 221 to 383 s in CI are past the ramp's 4-minute budget under that load, and the channel's 22 minutes
 past its 20; each was cut before this run, as the design failures under Ramp generator say (KLU, and DC trim decks of
