@@ -50,9 +50,6 @@ xbias vdda 0 ibias vtop vcm vbp ib_ota bias_gen
 # 0.03 uV at every clock edge and 2 uV anywhere, and the run took 231 and 242 s against 320 and 600 s.
 SOLVER = ".option klu"
 
-# The columns draw no DC current from the DAC, VG or VTOP, so the trim is found without them. At tt and
-# ss_cold the trim moved by 3.3 ppm and the ramp by 3.3 uV from a deck that trims with the columns in
-# place, and the DC run took 30 s in place of 58 to 196 s.
 # What both decks hold: the ramp generator as its two halves, so that the trim deck can hold the virtual ground
 RAMP_GEN = """\
 .include {header}
@@ -68,6 +65,9 @@ xdac vdda 0 iref vtop b0 b0b b1 b1b b2 b2b b3 b3b vg ramp_dac
 xint vdda 0 ib_ota vtop rst rstb vg ramp ramp_integrator
 """
 
+# The columns draw no DC current from the DAC, VG or VTOP, so the trim is found without them. At tt and
+# ss_cold the trim moved by 3.3 ppm and the ramp by 3.3 uV from a deck that trims with the columns in
+# place, and the DC run took 30 s in place of 58 to 196 s.
 TRIM_DECK = """\
 MAARC ramp trim: DAC currents at every code in use and C_int
 {ramp_gen}

@@ -115,6 +115,9 @@ wiring and the az_out edge. The benches were rewritten first and the comparator 
   to 112 uV at ff_hot; 16u x 0.4u read 116 uV and 12u x 0.6u 138 uV.
 - A 150 ns az_out edge had let the old stage-2 switch conduct again under a full-scale pixel step. The local drive
   opens the switches within about 40 ns, six clocks before the pixel transfer starts.
+- The redesign costs column power: 167 uW at tt against 131 uW before (`.ci/run` of commit 2046a3d against that of
+  3955ba0), and 187 uW at ff_hot, for the second stage-2 half (3.2 uA), the differential stage 3 (10.4 uA) and stage 4
+  (3.2 uA on VDDD). The specification allows 200 uW.
 
 ### Ramp generator
 
@@ -386,54 +389,55 @@ outside CI).
 
 ## Bench times
 
-Each bench runs on one thread (the flow on two). The times below are from the `.ci/run` of commit 5b12f3b from a clean
-clone on 8 cores of an AMD EPYC machine (23:05 to 23:48 UTC), where the three configurations ran side by side
-(signoff/maarc.toml at `-j 8`, the two drawn blocks' at `-j 2` each), so the machine carried up to 12 jobs and one run
-was slower than on a quiet machine. Each time is that of the run's folder, from its first file to its last. ramp_dac,
+Each bench runs on one thread (the flow on two). The times below are from the `.ci/run` of commit 2046a3d from a clean
+clone on 8 cores of an AMD EPYC machine (00:00 to 00:38 UTC), where the three configurations ran side by side
+(signoff/maarc.toml at `-j 8`, the two drawn blocks' at `-j 1` each), so the machine carried up to 10 jobs and one run
+was slower than on a quiet machine. For the command benches the time is ngspice's own, as the bench prints it (the
+model bench's whole run); for the others it is that of the run's folder, from its first file to its last. ramp_dac,
 ramp_ota and comparator_core are extracted, with merged fingers, in every bench.
 
 | Configuration | Bench or check | Runs in CI | Time of one run | Sum of the runs' times |
 |---|---|---|---|---|
-| maarc | channel (DC trim, then two rows) | 3 corners | 1,312 to 1,354 s (21.9 to 22.6 min) | 67 min |
-| maarc | ramp (DC trim, then the row) | 3 corners and 20 samples | 221 to 383 s | 102 min |
-| maarc | integrator_loop | 3 corners, 2 loads | 10 to 12 s | 1 min |
-| maarc | comparator_offset | 30 samples at 2 levels at tt, and both levels at each corner | 7 to 13 s | 10 min |
-| maarc | comparator_noise | 3 corners | 6 to 10 s | under 1 min |
-| maarc | comparator_delay | 3 corners, 3 temperatures | 44 to 59 s | 8 min |
+| maarc | channel (DC trim, then two rows) | 3 corners | 1,233 to 1,255 s (20.6 to 20.9 min) | 62 min |
+| maarc | ramp (DC trim, then the row) | 3 corners and 20 samples | 205 to 270 s | 93 min |
+| maarc | integrator_loop | 3 corners, 2 loads | 7 to 11 s | 1 min |
+| maarc | comparator_offset | 30 samples at 2 levels at tt, and both levels at each corner | 6 to 12 s | 10 min |
+| maarc | comparator_noise | 3 corners | 6 s | under 1 min |
+| maarc | comparator_delay | 3 corners, 3 temperatures | 38 to 43 s | 6 min |
 | maarc | comparator_az_loop | 3 corners | 1 to 2 s | under 1 min |
-| maarc | ramp_load | 3 corners, 2 levels | 7 to 10 s | 1 min |
-| maarc | model (block runs, transistor ramp, model) | 3 corners | 350 to 356 s | 18 min |
-| maarc | logic_bench | 1 | 101 s | 2 min |
-| maarc | logic_flow (two threads) | 1 | 328 s | 6 min |
-| maarc | fault column_bias_length | comparator_delay again | 42 to 59 s | 7 min |
-| maarc | fault latency_short | logic_bench again | 117 s | 2 min |
-| maarc | fault ota_bias_width | model at 3 corners again | 367 to 434 s | 20 min |
-| ramp_core | ramp (extracted) | 3 corners | 260 to 330 s | 15 min |
-| comparator | comparator_delay (extracted) | 3 corners, 3 temperatures | 58 to 100 s | 12 min |
-| Total | | | | about 270 min |
+| maarc | ramp_load | 3 corners, 2 levels | 7 to 9 s | 1 min |
+| maarc | model (block runs, transistor ramp, model) | 3 corners | 337 to 351 s | 17 min |
+| maarc | logic_bench | 1 | 93 s | 2 min |
+| maarc | logic_flow (two threads) | 1 | 323 s | 5 min |
+| maarc | fault column_bias_length | comparator_delay again | 34 to 43 s | 6 min |
+| maarc | fault latency_short | logic_bench again | 96 s | 2 min |
+| maarc | fault ota_bias_width | model at 3 corners again | 292 to 302 s | 15 min |
+| ramp_core | ramp (extracted) | 3 corners | 224 to 250 s | 12 min |
+| comparator | DRC, LVS, extraction and comparator_delay (extracted) at 3 corners and 3 temperatures | 1 | 493 s for the rows | 8 min |
+| Total | | | | about 245 min |
 
-`.ci/run` took 42 minutes 38 seconds of wall time (2,558 s), over the 30 minutes that CI is given on 8 cores, and its
-runs sum to about 270 minutes, over the 200 CPU-minutes of the plan. signoff reported the rows of signoff/maarc.toml in
-1,746 s and its faults in 778 s. Two things set it. The channel's three corners start first and take 22 minutes beside
-the ramp's 23 runs, and signoff started the model bench only when the channel's runs ended, so the model's 6 minutes
-followed them; then the faults ran after every row, and the ota_bias_width fault's three model runs took two rounds of
-about 7 minutes. On this machine a ramp run takes 219 s and the channel 18 minutes beside five other runs; on the faster
-machine where the budgets were first met, with the old comparator, CI's ramp runs took 143 to 292 s and its channel
-runs 14 minutes. signoff starts the runs
-in the order of the rows, which the locked limits set, so the model's runs cannot be moved ahead of the ramp's samples
-by the configuration (a run with the model's bench listed first started the ramp beside the channel all the same). The
-drawn blocks now run at `-j 1` each, so that at most 10 jobs share the 8 cores; the next run below gives the effect.
+`.ci/run` took 37 minutes 42 seconds of wall time (2,262 s), over the 30 minutes that CI is given on 8 cores, and its
+runs sum to about 245 minutes, over the 200 CPU-minutes of the plan; signoff/pending lists it. signoff reported the rows
+of signoff/maarc.toml in 1,634 s and its faults in 593 s. The channel's three corners start first and take 21 minutes
+beside the ramp's 23 runs; signoff starts the runs in the order of the rows, which the locked limits set, so the model
+bench starts only after the ramp's samples (a commit that listed the model's bench first started the ramp beside the
+channel all the same, and was reverted), and the faults run after every row, where the ota_bias_width fault's three
+model runs add about 5 minutes. The channel's 21 minutes are past its 20-minute budget by a minute under this load, and
+the ramp's longest run, 270 s, past its 4 minutes by half a minute; alone beside five other runs the ramp took 219 s and
+the channel 18 minutes. Each was cut before these runs, as the design failures under Ramp generator say (KLU, and DC
+trim decks of their own): before the cuts the ss_cold ramp runs stopped at their 10-minute limit, and the channel took
+26.5 minutes alone on a core.
 
-The ramp runs of 221 to 383 s in CI are past the ramp's 4-minute budget under that load, and the channel's 22 minutes
-past its 20; each was cut before this run, as the design failures under Ramp generator say (KLU, and DC trim decks of
-their own): before the cuts the ss_cold ramp runs stopped at their 10-minute limit, and the channel took 26.5 minutes
-alone on a core.
+The `.ci/run` of commit 5b12f3b (23:05 to 23:48 UTC), with the drawn blocks at `-j 2` each and up to 12 jobs on the 8
+cores, gave the same figure for every row and took 42 minutes 38 seconds: its channel runs took 21.9 to 22.6 minutes,
+its ramp runs 221 to 383 s and its faults 778 s, where the ota_bias_width fault's model runs went in two rounds.
 
-Earlier, on a faster 8-core machine, the `.ci/run` of commit 6c95231 (08:48 to 09:14 UTC) took 25 minutes 41 seconds and
-about 161 CPU-minutes, with the channel at 13.9 to 14.2 minutes a corner, and that of commit 3955ba0 (09:28 to
-09:50 UTC) 22 minutes 21 seconds. With Magic's fingers unmerged, the channel with five extracted comparators was still
-running after 24 minutes of CPU a corner and was stopped; with merged fingers it took 14 minutes there. The crossings
-(`make crossings`, outside CI) took 15.1 minutes of wall time and 27.7 of CPU on two cores at 22:49 UTC.
+Earlier, on a faster 8-core machine with the old comparator, the `.ci/run` of commit 6c95231 (08:48 to 09:14 UTC) took
+25 minutes 41 seconds and about 161 CPU-minutes, with the channel at 13.9 to 14.2 minutes a corner and ramp runs of 143
+to 292 s, and that of commit 3955ba0 (09:28 to 09:50 UTC) 22 minutes 21 seconds. With Magic's fingers unmerged, the
+channel with five extracted comparators was still running after 24 minutes of CPU a corner and was stopped; with merged
+fingers it took 14 minutes there. The crossings (`make crossings`, outside CI) took 15.1 minutes of wall time and 27.7 of
+CPU on two cores at 22:49 UTC.
 
 The channel deck steps at most 5 ns with reltol 1e-4. It was compared at tt with the same deck at 1 ns (plain ngspice runs
 of the signoff deck with the ramp and the five comparator outputs written out, outside CI; 15 and 24 minutes). Every trip
