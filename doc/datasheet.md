@@ -103,10 +103,12 @@ rows come from the real-number model, whose parameters the model bench takes at 
 netlists, and model_ramp_agreement compares its ramp with the transistor ramp of the same corner. comparator_delay is
 measured 244 uV beyond the comparator's own trip point, found in the same run; its worst, 11.8 ns at ss_cold and 85 C,
 keeps 0.2 ns to the design's own 12 ns target and 3.2 ns to the specification's 15 ns. comparator_noise is highest at
-ff_hot, 105 uV against 120 uV. The channel rows are the worst code error over every position of each tested step; the
-smallest capture margin is 0.164 clocks, at ff_hot on the 14-LSB steps (the README gives each column). The model's mean
-code error at tt runs from +0.10 LSB at 100 e- to -1.65 LSB at 10 ke- (the model bench of the same run); it was not
-analysed here.
+ff_hot, 105 uV against 120 uV. The comparator's static trip point without mismatch (comparator_mean_offset) lies 0 and
+-0.005 mV from its auto-zero level at tt, 0.003 and 0.000 mV at ss_cold and -0.003 and -0.008 mV at ff_hot (dv 0.05 and
+0.95 V). The channel rows are the worst code error over every position of each tested step; the smallest capture margin
+of the columns is 0.299 clocks at tt (the level of 3999.28 LSB), 0.381 at ss_cold (4.9 LSB) and 0.164 at ff_hot (3999.28
+LSB); the README gives each column. The model's mean code error at tt runs from +0.10 LSB at 100 e- to -1.65 LSB at 10
+ke- (the model bench of the same run); it was not analysed here.
 
 ## Modes and row timing
 
