@@ -430,7 +430,9 @@ trim decks of their own): before the cuts the ss_cold ramp runs stopped at their
 
 The `.ci/run` of commit 5b12f3b (23:05 to 23:48 UTC), with the drawn blocks at `-j 2` each and up to 12 jobs on the 8
 cores, gave the same figure for every row and took 42 minutes 38 seconds: its channel runs took 21.9 to 22.6 minutes,
-its ramp runs 221 to 383 s and its faults 778 s, where the ota_bias_width fault's model runs went in two rounds.
+its ramp runs 221 to 383 s and its faults 778 s, where the ota_bias_width fault's model runs went in two rounds. The
+run of commit 99ffd8e (00:40 to 01:21 UTC), which changed only documents, a comment and the pending text, gave the same
+figure for every row and took 40 minutes 55 seconds (2,455 s), with its faults at 775 s, in two rounds again.
 
 Earlier, on a faster 8-core machine with the old comparator, the `.ci/run` of commit 6c95231 (08:48 to 09:14 UTC) took
 25 minutes 41 seconds and about 161 CPU-minutes, with the channel at 13.9 to 14.2 minutes a corner and ramp runs of 143
