@@ -30,6 +30,9 @@ layout:
 	signoff extract layout/extract.toml $(DRAWN)
 	for cell in $(DRAWN); do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/layout/$$cell.merged.spice || exit 1; done
 	$(PYTHON) layout/wiring.py build/layout/comparator_core.merged.spice GP/GM G2/G2R D2/D2R D2S/D2RS X/XB
+	$(PYTHON) layout/line_loads.py build/layout/comparator_core.gds comparator_core --pitch 5.8 \
+		--nets INM VBP AZ_IN AZ_OUT VCM --nodes GP GM --apart INM/GM GM/INM GM/GP GP/INP GP/GM \
+		--spice build/layout/line_loads.spice --out build/layout/line_loads.toml
 
 # the PNGs in doc/img, from the same scripts
 images:

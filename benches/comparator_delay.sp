@@ -15,8 +15,9 @@ rpix PIXS INP 10k
 xwp INP 0 cparasitic c=1p
 
 * ramp line: the integrator's output resistance and the conversion load of the other 63 columns
-* (AC run of ramp_gen with five comparators and column_load at tt: 3.2 kOhm and 3.3 to 3.6 pF up to 100 MHz)
-.param th=1.8 lsb=244.14u rline=3.2k cline=3.3p
+* (3.2 kOhm from an AC run of ramp_gen at tt; 5.5 to 5.7 pF for 59 columns of the drawn strip in
+* ramp_load's start load at tt, so 6 pF for 63)
+.param th=1.8 lsb=244.14u rline=3.2k cline=6p
 * The search ramp is slow enough that the trip point lies within a few uV of the static one.
 .param slope=0.1m/1u span=0.5m tsearch=3u
 .param tstop1={tsearch+2*span/slope}

@@ -18,8 +18,9 @@ rpix PIXS INP 10k
 xwp INP 0 cparasitic c=1p
 
 * ramp line: the integrator's output resistance and the conversion load of the other 63 columns
-* (AC run of ramp_gen with five comparators and column_load at tt: 3.2 kOhm and 3.3 to 3.6 pF up to 100 MHz)
-.param rline=3.2k cline=3.3p
+* (3.2 kOhm from an AC run of ramp_gen at tt; 5.5 to 5.7 pF for 59 columns of the drawn strip in
+* ramp_load's start load at tt, so 6 pF for 63)
+.param rline=3.2k cline=6p
 * The crossing runs at the conversion's slowest slope, one LSB a clock, over 3 mV each side.
 .param slope={lsb/tclk} span=3m t1=4u
 .param t2={t1+2*span/slope}

@@ -98,7 +98,7 @@ xctop VTOP VSSA cap_cmim w=57.7u l=57.7u
 xrcm VCMR VCM VSSA rppd w=1u l=4u
 xccm VCM VSSA cap_cmim w=81.6u l=81.6u
 
-* line wires to 64 columns
+* wires from the generator to the column array; the array's own lines are in column_load
 xwbp VBP VSSA cparasitic c=1p
 xwcm VCM VSSA cparasitic c=1p
 .ends bias_gen

@@ -6,28 +6,28 @@
 .subckt column_load VDDA VDDD VSSA PIX RAMP VCM VBP AZ_IN AZ_OUT n=59
 
 * input capacitors, n x 2 pF
-* area scaled by n; the lost perimeter is 0.3 pF of 118 pF at n = 59
-xcp PIX GP cap_cmim w={36.5u*sqrt(n)} l={36.5u*sqrt(n)}
-xcm RAMP GM cap_cmim w={36.5u*sqrt(n)} l={36.5u*sqrt(n)}
+xcp GP PIX cap_cmim w=4.3u l=306.8u m={n}
+xcm GM RAMP cap_cmim w=4.3u l=306.8u m={n}
 
 * input reset to VCM, n x 0.6u/0.45u
 xsp GP AZ_IN VCM VSSA sg13_hv_nmos w={0.6u*n} l=0.45u ng={n}
 xsm GM AZ_IN VCM VSSA sg13_hv_nmos w={0.6u*n} l=0.45u ng={n}
 
 * preamp tails, n x 12u/2u at 31 uA
-xmt TAIL VBP VDDA VDDA sg13_hv_pmos w={12u*n} l=2u ng={6*n}
+xmt TAIL VBP VDDA VDDA sg13_hv_pmos w={12u*n} l=2u ng={4*n}
 * input pair, n x 18u/0.4u in 1.8u fingers
 xm1 X GP TAIL VDDA sg13_hv_pmos w={18u*n} l=0.4u ng={10*n}
 xm2 XB GM TAIL VDDA sg13_hv_pmos w={18u*n} l=0.4u ng={10*n}
-* loads, n x (5.6u, 5.25u and the 0.35u diode finger) at L=3u in 0.35u fingers
+* loads, n x (5.6u and 0.35u a side) at L=3u, the 5.6u in 1.4u fingers
 * The ramp side is the diode, so its Miller term stays small.
-xm3 XB XB VSSA VSSA sg13_hv_nmos w={5.6u*n} l=3u ng={16*n}
-xm4 X XB VSSA VSSA sg13_hv_nmos w={5.25u*n} l=3u ng={15*n}
+xm3 XB XB VSSA VSSA sg13_hv_nmos w={5.6u*n} l=3u ng={4*n}
+xm3d XB XB VSSA VSSA sg13_hv_nmos w={0.35u*n} l=3u ng={n}
+xm4 X XB VSSA VSSA sg13_hv_nmos w={5.6u*n} l=3u ng={4*n}
 xm5 X X VSSA VSSA sg13_hv_nmos w={0.35u*n} l=3u ng={n}
 
 * coupling capacitors, n x 0.2 pF each
-xcc X G2 cap_cmim w={11.5u*sqrt(n)} l={11.5u*sqrt(n)}
-xccr XB G2R cap_cmim w={11.5u*sqrt(n)} l={11.5u*sqrt(n)}
+xcc G2 X cap_cmim w=2.5u l=52.2u m={n}
+xccr G2R XB cap_cmim w=2.5u l=52.2u m={n}
 
 * stage 2 halves, n x (1.2u/2u load, 1.4u/0.45u, 0.35u/1u diode) each
 xm2p D2 VBP VDDA VDDA sg13_hv_pmos w={1.2u*n} l=2u ng={n}
@@ -39,12 +39,12 @@ xm2rd D2R D2R VSSA VSSA sg13_hv_nmos w={0.35u*n} l=1u ng={n}
 xsz G2 SG D2 VSSA sg13_hv_nmos w={0.6u*n} l=0.45u ng={n}
 xszr G2R SG D2R VSSA sg13_hv_nmos w={0.6u*n} l=0.45u ng={n}
 
-* local gate drive of the stage 2 switches, n x (0.3u, 0.6u, 0.3u/20u, 0.6u and 6u x 6u)
+* local gate drive of the stage 2 switches, n x (0.3u, 0.6u, 0.3u/20u, 0.6u and 55 fF)
 xmazn AZOB AZ_OUT VSSA VSSA sg13_hv_nmos w={0.3u*n} l=0.45u ng={n}
 xmazp AZOB AZ_OUT VDDA VDDA sg13_hv_pmos w={0.6u*n} l=0.45u ng={n}
 xmsgn SG AZOB VSSA VSSA sg13_hv_nmos w={0.3u*n} l=20u ng={n}
 xmsgp SG AZOB VDDA VDDA sg13_hv_pmos w={0.6u*n} l=0.45u ng={n}
-xcsg SG VSSA cap_cmim w={6u*sqrt(n)} l={6u*sqrt(n)}
+xcsg SG VSSA cap_cmim w=4.3u l=8.36u m={n}
 
 * stage 3, n x (4u/2u tail, 2u/0.45u pair, 0.75u/0.5u mirror)
 xm3t T3 VBP VDDA VDDA sg13_hv_pmos w={4u*n} l=2u ng={2*n}
@@ -61,9 +61,16 @@ xm4n D4 D3 VSSA VSSA sg13_hv_nmos w={0.5u*n} l=0.5u ng={n}
 xmni OUT D4 VSSA VSSA sg13_lv_nmos w={0.5u*n} l=0.13u ng={n}
 xmpi OUT D4 VDDD VDDD sg13_lv_pmos w={0.75u*n} l=0.13u ng={n}
 
-* line wires across the columns, and the MIM bottom plates on the ramp side
-xwr RAMP VSSA cparasitic c={1p*n/59}
-xwb GM VSSA cparasitic c={0.6p*n/59}
-xwi AZ_IN VSSA cparasitic c={1p*n/59}
-xwo AZ_OUT VSSA cparasitic c={1p*n/59}
+* Wiring of the lines and of the input gates, n times one column's as layout/line_loads.py
+* extracts it from the drawn strip between two half neighbours (the cw_ parameters)
+xwr RAMP VSSA cparasitic c={cw_inm*n}
+xwrg RAMP GM cparasitic c={cw_gm_inm*n}
+xwm GM VSSA cparasitic c={cw_gm*n}
+xwpm GP GM cparasitic c={cw_gm_gp*n}
+xwp GP VSSA cparasitic c={cw_gp*n}
+xwpp PIX GP cparasitic c={cw_gp_inp*n}
+xwb VBP VSSA cparasitic c={cw_vbp*n}
+xwv VCM VSSA cparasitic c={cw_vcm*n}
+xwi AZ_IN VSSA cparasitic c={cw_az_in*n}
+xwo AZ_OUT VSSA cparasitic c={cw_az_out*n}
 .ends column_load

@@ -2,8 +2,8 @@
 
 * preamp, PMOS input pair with NMOS mirror load
 .subckt comparator_preamp VDDA VSSA GP GM VBP X XB
-* tail: six copies of the VBP diode (W=2u L=2u), 31 uA
-xmt TAIL VBP VDDA VDDA sg13_hv_pmos w=12u l=2u ng=6
+* tail: six copies of the VBP diode (W=2u L=2u), 31 uA, drawn as four 3 um fingers across the strip
+xmt TAIL VBP VDDA VDDA sg13_hv_pmos w=12u l=2u ng=4
 * input pair: 15.5 uA at 0.86 uA/um
 * The pair's gate capacitance moves as the ramp crosses, so 59 columns crossing together moved the
 * ramp's load by 0.70 pF at 24u x 0.5u and 0.45 pF at 18u x 0.4u (ramp_load, tt). A smaller pair
@@ -12,12 +12,14 @@ xmt TAIL VBP VDDA VDDA sg13_hv_pmos w=12u l=2u ng=6
 xm1 X GP TAIL VDDA sg13_hv_pmos w=18u l=0.4u ng=10
 xm2 XB GM TAIL VDDA sg13_hv_pmos w=18u l=0.4u ng=10
 * load: gm/ID 5 at L=3u (gmid_hv, nmos L=2 to 4), so its thermal noise power is 0.43 of the pair's
-* and its flicker noise and mismatch are small; 0.35u fingers everywhere so that X sits at XB
+* and its flicker noise and mismatch are small; 1.4u fingers interdigitated with the X side's
 * The ramp side is the whole diode, so GM sees a gain near 1 and little Miller load.
-xm3 XB XB VSSA VSSA sg13_hv_nmos w=5.6u l=3u ng=16
-xm4 X XB VSSA VSSA sg13_hv_nmos w=5.25u l=3u ng=15
-* One finger of the X side is a diode, which sets the gain near 23. A lower gain is faster, but
-* the noise that stage 3 passes grows as 1/(gain x C_X): two fingers gave 117 uV at ff_hot.
+xm3 XB XB VSSA VSSA sg13_hv_nmos w=5.6u l=3u ng=4
+xm3d XB XB VSSA VSSA sg13_hv_nmos w=0.35u l=3u ng=1
+xm4 X XB VSSA VSSA sg13_hv_nmos w=5.6u l=3u ng=4
+* The X side's 0.35u diode, the image of the XB side's, takes 1/17 of the current, which sets the
+* gain near 23 with X at XB. A lower gain is faster, but the noise that stage 3 passes grows as
+* 1/(gain x C_X): two diodes gave 117 uV at ff_hot.
 xm5 X X VSSA VSSA sg13_hv_nmos w=0.35u l=3u ng=1
 .ends comparator_preamp
 
@@ -65,9 +67,11 @@ xm A AZ B VSSA sg13_hv_nmos w=0.6u l=0.45u ng=1
 .subckt comparator_core VDDA VSSA VDDD VSSD INP INM VCM VBP AZ_IN AZ_OUT OUT D2 D2S D2R D2RS GP GM G2 G2R
 + X XB
 
-* input capacitors, 2 pF each
-xcp INP GP cap_cmim w=36.5u l=36.5u
-xcm INM GM cap_cmim w=36.5u l=36.5u
+* input capacitors, 2 pF each, 4.3 um wide to fit the 5.8 um column
+* Their top plates are the gates, so the bottom plates (the pixel line and the ramp) take the wiring
+* to ground and to the next column, and the ramp's load stays near the gate capacitance.
+xcp GP INP cap_cmim w=4.3u l=306.8u
+xcm GM INM cap_cmim w=4.3u l=306.8u
 
 * input reset to VCM
 xsp GP VCM AZ_IN VSSA comparator_switch
@@ -75,10 +79,11 @@ xsm GM VCM AZ_IN VSSA comparator_switch
 
 * preamp and coupling capacitors
 xpre VDDA VSSA GP GM VBP X XB comparator_preamp
-* 0.2 pF each, top plates on the preamp outputs; the reference half couples from XB, so a drift of
+* 0.2 pF each, top plates on the stage 2 gates; the reference half couples from XB, so a drift of
 * the preamp's common level reaches both halves of stage 2 alike
-xcc X G2 cap_cmim w=11.5u l=11.5u
-xccr XB G2R cap_cmim w=11.5u l=11.5u
+* 2.5 um wide, so that each bottom plate keeps 2.1 um from the next column's X and XB
+xcc G2 X cap_cmim w=2.5u l=52.2u
+xccr G2R XB cap_cmim w=2.5u l=52.2u
 
 * stage 2, two equal halves with gate-drain auto-zero
 * The second half carries no signal. Its switch leaves the same charge on G2R as the first leaves
@@ -96,7 +101,7 @@ xmazn AZOB AZ_OUT VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1
 xmazp AZOB AZ_OUT VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u ng=1
 xmsgn SG AZOB VSSA VSSA sg13_hv_nmos w=0.3u l=20u ng=1
 xmsgp SG AZOB VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u ng=1
-xcsg SG VSSA cap_cmim w=6u l=6u
+xcsg SG VSSA cap_cmim w=4.3u l=8.36u
 
 * stages 3 and 4; D2R drives the output side of stage 3, so D3 rises when X falls
 xst3 VDDA VSSA D2R D2 D3 MB VBP comparator_stage3

@@ -178,4 +178,19 @@ The last column names the test or run that covers the case today, or says plainl
      - column_load holds every stage of the comparator, scaled by its column count (57 in the seven-column channel,
        59 where five columns are drawn)
      - Channel rows at every corner, ramp and ramp_load benches
-
+   * - The comparator was drawn 77.4 um wide, while a 1080p array of 2.9 um pixels has one comparator for each pair of
+       columns, odd on one side and even on the other, so 5.8 um a comparator
+     - Serious
+     - The comparator is a strip 5.8 um wide that abuts its neighbours on both sides, with its capacitors stacked along
+       it and the shared lines across it. The gates are the input capacitors' top plates, so the bottom plates (pixel
+       line and ramp) take the coupling to the next column, and GP and GM are drawn alike
+     - signoff/comparator.toml: DRC and LVS of the strip and of three strips abutted (comparator_array), and
+       comparator_delay at every corner and three temperatures on the extracted strip; ``make layout`` prints GP and
+       GM (``layout/wiring.py``)
+   * - The other columns' loads on the ramp, VBP and auto-zero lines were guessed at 0.6 to 1 pF
+     - Moderate
+     - One strip is extracted between two half neighbours and each line's wiring a column is taken from it; column_load
+       scales those figures by its column count, and the comparator benches' ramp line carries the 59 columns' start
+       load from ramp_load
+     - ``make layout`` (``layout/line_loads.py``, tested in ``tests/test_line_loads.py``); the channel at every corner,
+       ramp, ramp_load and the comparator benches of signoff/maarc.toml, all on the extracted strip with those loads

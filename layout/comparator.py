@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Comparator core layout
+# Comparator column strip
 
 import math
 import sys
@@ -9,644 +9,670 @@ from pathlib import Path
 import gdstk
 
 import pcells
+from draw import LAYER, Drawing, snap, write
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "layout"
 
-LAYER = {"Activ": 1, "GatPoly": 5, "Cont": 6, "pSD": 14, "NWell": 31, "ThickGateOx": 44,
-         "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30, "Via3": 49,
-         "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126}
-SPACE = {"GatPoly": 0.18, "Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21,
-         "Metal5": 0.21, "TopMetal1": 1.64}
-LABEL = 25
+PITCH = 5.8
+MIDDLE = PITCH / 2
+SPINE = 0.26
+BAR = 0.58
+ROW_GAP = 0.6
+WELL_GAP = 1.3
 
-GRID = 0.005
-PITCH = 0.8
-WIRE = 0.3
-PAD = 0.4
-CUT = 0.19
-DEVICE_GAP = 2.0
-WELL_GAP = 7.0
-TAP = 1.0
-TAP_REACH = 1.5
-AXIS = 45.0
-
-# mirror partners; the right half of a symmetric row is its left half mirrored with these nets swapped
-TWIN = {"GP": "GM", "X": "XB", "G2": "G2R", "D2": "D2R", "D2S": "D2RS", "MB": "D3", "INP": "INM"}
+# mirror partners; a twin device is its partner's mirror image about the strip's middle
+TWIN = {"GP": "GM", "X": "XB", "G2": "G2R", "D2": "D2R", "D2S": "D2RS"}
 TWIN.update({right: left for left, right in TWIN.items()})
-# partners that share a track slot, each on its own side of the axis
-SHARED = {"GM": "GP", "XB": "X", "G2R": "G2", "D2R": "D2", "D2RS": "D2S"}
 
-MIRROR = ["VSSA", "X"] * 4 + ["VSSA", "XB"] * 4 + ["VSSA"]
-
-# Devices by row, bottom to top, with the nets of their strips and fingers. Strips go up to the
-# channel above unless their net is in "down"; gates are contacted on top unless their net is in
-# "bottom", with the via at the end that "ends" names, and its stub goes to the channel on its own
-# side unless "bottom_up" or "top_down" turns it round. A "twin" gets a mirror image with its nets
-# swapped on the other side of the axis, and a device with "line_up" puts that strip under the
-# same strip of a device in the row above.
-# The preamp, the stage-2 halves and their capacitors are mirror images, so that GP and GM, X and
-# XB and the two stage-2 halves carry the same wiring: the switch charge cancels only if G2 and G2R
-# see the same capacitance. SG, AZOB, AZ_OUT, D4 and OUT stay in the two bottom channels, and SG
-# reaches the stage-2 switches through columns outside the stage-2 rows. Stage 3's NMOS sit under
-# its pair, so that D3 and MB run straight down: each femtofarad on D3 costs about 0.9 ns
-# (comparator_delay, ss_cold, 85 C).
-ROWS = [
-    [{"name": "sg_pullup", "pcell": "pmosHV", "w": "0.6u", "l": "0.45u", "ng": 1, "well": "VDDA",
-      "strips": ["SG", "VDDA"], "gates": ["AZOB"], "down": {"*"}, "bottom": {"*"}, "ends": {"bottom": "right"}},
-     {"name": "az_inverter_p", "pcell": "pmosHV", "w": "0.6u", "l": "0.45u", "ng": 1, "well": "VDDA",
-      "strips": ["VDDA", "AZOB"], "gates": ["AZ_OUT"], "down": {"*"}, "bottom": {"*"}},
-     {"name": "sg_pulldown", "pcell": "nmosHV", "w": "0.3u", "l": "20u", "ng": 1,
-      "strips": ["SG", "VSSA"], "gates": ["AZOB"], "down": {"*"}, "bottom": {"*"}, "ends": {"bottom": "right"}},
-     {"name": "az_inverter_n", "pcell": "nmosHV", "w": "0.3u", "l": "0.45u", "ng": 1,
-      "strips": ["AZOB", "VSSA"], "gates": ["AZ_OUT"], "down": {"*"}, "bottom": {"*"}},
-     {"name": "stage4_p", "pcell": "pmos", "w": "1u", "l": "0.13u", "ng": 2, "well": "VDDD",
-      "strips": ["PB", "VDDD", "D4"], "gates": ["PB", "PB"], "down": {"VDDD"}, "ends": {"top": "left"},
-      "line_up": ("stage4_in", "D4")},
-     {"name": "inverter_p", "pcell": "pmos", "w": "0.75u", "l": "0.13u", "ng": 1, "well": "VDDD",
-      "strips": ["VDDD", "OUT"], "gates": ["D4"], "down": {"OUT"}, "ends": {"top": "left"}},
-     # no tap of its own: its body is the substrate, which the row above taps
-     {"name": "inverter_n", "pcell": "nmos", "w": "0.5u", "l": "0.13u", "ng": 1, "tap": False, "before": 1.0,
-      "strips": ["OUT", "VSSD"], "gates": ["D4"], "down": {"OUT"}, "ends": {"top": "left"}}],
-    [{"name": "stage4_ref", "pcell": "nmosHV", "w": "0.5u", "l": "0.5u", "ng": 1,
-      "strips": ["VSSA", "PB"], "gates": ["MB"], "down": {"*"}},
-     {"name": "stage3_mirror", "pcell": "nmosHV", "w": "0.75u", "l": "0.5u", "ng": 1,
-      "strips": ["MB", "VSSA"], "gates": ["MB"], "down": {"VSSA"}, "line_up": ("stage3_in", "MB")},
-     {"name": "stage3_out", "pcell": "nmosHV", "w": "0.75u", "l": "0.5u", "ng": 1,
-      "strips": ["VSSA", "D3"], "gates": ["MB"], "down": {"VSSA"}, "ends": {"top": "left"},
-      "line_up": ("stage3_in_r", "D3")},
-     {"name": "stage4_in", "pcell": "nmosHV", "w": "0.5u", "l": "0.5u", "ng": 1,
-      "strips": ["VSSA", "D4"], "gates": ["D3"], "down": {"*"}, "ends": {"top": "left"}}],
-    [{"name": "stage2_load", "pcell": "pmosHV", "w": "1.2u", "l": "2u", "ng": 1, "well": "VDDA", "twin": True,
-      "strips": ["VDDA", "D2"], "gates": ["VBP"], "down": {"VDDA"}, "bottom": {"*"}},
-     {"name": "stage3_in", "pcell": "pmosHV", "w": "2u", "l": "0.45u", "ng": 1, "well": "VDDA", "twin": True,
-      "strips": ["MB", "TAIL3"], "gates": ["D2"], "down": {"MB"}, "ends": {"top": "left"}},
-     {"name": "stage3_tail", "pcell": "pmosHV", "w": "4u", "l": "2u", "ng": 2, "well": "VDDA",
-      "strips": ["TAIL3", "VDDA", "TAIL3"], "gates": ["VBP", "VBP"], "down": {"VDDA"}, "bottom": {"*"},
-      "ends": {"bottom": "both"}}],
-    [{"name": "stage2_switch", "pcell": "nmosHV", "w": "0.6u", "l": "0.45u", "ng": 1, "twin": True,
-      "strips": ["D2S", "G2"], "gates": ["SG"], "down": {"D2S"}, "bottom": {"*"}},
-     {"name": "stage2_n", "pcell": "nmosHV", "w": "1.4u", "l": "0.45u", "ng": 1, "twin": True,
-      "strips": ["VSSA", "D2"], "gates": ["G2"], "down": {"*"}, "ends": {"top": "left"}},
-     {"name": "stage2_diode", "pcell": "nmosHV", "w": "0.35u", "l": "1u", "ng": 1, "twin": True,
-      "strips": ["D2", "VSSA"], "gates": ["D2"], "down": {"*"}, "bottom": {"*"}}],
-    [{"name": "mirror0", "pcell": "nmosHV", "w": "5.6u", "l": "3u", "ng": 16,
-      "strips": MIRROR, "gates": ["XB"] * 7 + ["X"] + ["XB"] * 8, "bottom": {"XB"}, "bottom_up": True,
-      "ends": {"top": "finger", "bottom": "right"}}],
-    [{"name": "mirror1", "pcell": "nmosHV", "w": "5.6u", "l": "3u", "ng": 16,
-      "strips": MIRROR, "gates": ["XB"] * 16, "down": {"*"}, "top_down": True}],
-    [{"name": "input_switch", "pcell": "nmosHV", "w": "0.6u", "l": "0.45u", "ng": 1, "twin": True,
-      "strips": ["VCM", "GP"], "gates": ["AZ_IN"], "ends": {"top": "left"}},
-     {"name": "pair", "pcell": "pmosHV", "w": "18u", "l": "0.4u", "ng": 10, "well": "VDDA", "twin": True,
-      "strips": ["TAIL", "X"] * 5 + ["TAIL"], "gates": ["GP"] * 10, "down": {"X"}, "ends": {"top": "left"}},
-     {"name": "tail", "pcell": "pmosHV", "w": "12u", "l": "2u", "ng": 6, "well": "VDDA",
-      "strips": ["VDDA", "TAIL"] * 3 + ["VDDA"], "gates": ["VBP"] * 6, "down": {"VDDA"}, "bottom": {"*"},
-      "ends": {"bottom": "both"}}],
-]
-STAGE2_ROWS = (2, 3)
-# rows whose taps lie above them, so that the preamp outputs cross no tap
-TAPS_ABOVE = {5, 6}
-
-# nets kept a track away from their neighbours
-QUIET = {"X", "G2", "D2", "D3"}
-
-# Track order in every channel, bottom to top; D3 lies next to its NMOS and away from MB, and X next to the pair
-ORDER = ["VSSD", "OUT", "VDDD", "PB", "D4", "G2", "D2S", "TAIL3", "D2", "D3", "VSSA", "SG", "AZ_OUT", "AZOB",
-         "VBP", "MB", "VDDA", "X", "TAIL", "AZ_IN", "VCM", "GP"]
-
-# capacitors: name, side, top plate, bottom plate
-CAPS = [("cap_p", "36.5u", "INP", "GP"), ("cap_m", "36.5u", "INM", "GM"), ("cap_c", "11.5u", "X", "G2"),
-        ("cap_cr", "11.5u", "XB", "G2R"), ("cap_sg", "6u", "SG", "VSSA")]
 PORTS = "VDDA VSSA VDDD VSSD INP INM VCM VBP AZ_IN AZ_OUT OUT D2 D2S D2R D2RS GP GM G2 G2R X XB".split()
 
+# Spine of each net in Metal2, by x. The input gates sit at the pair's gate bars and the preamp
+# outputs over the pair and the mirror, each pair mirrored about the middle, so that GP and GM, and
+# X and XB, are drawn alike.
+SPINES = {
+    "GP": 1.42, "GM": 4.38, "X": 2.2, "XB": 3.6, "TAIL": 2.9, "VCM": 2.4, "AZ_IN": 0.62, "VBP": 0.92,
+    "G2": 0.45, "G2R": 5.35, "D2": 1.32, "D2R": 4.48, "D2S": 0.95, "D2RS": 4.85, "SG": 2.9, "AZOB": 3.9,
+    "AZ_OUT": 4.63, "TAIL3": 2.4, "MB": 2.98, "D3": 3.55, "PB": 4.18, "D4": 1.8, "OUT": 0.5, "VSSD": 1.0,
+    "VDDD": 1.0, "VDDA": 1.81, "VSSA": 2.1,
+}
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def um(text):
-    return float(text.rstrip("u"))
-
-
-def mirror_x(x):
-    return snap(2 * AXIS - x)
-
-
-class Drawing:
-    def __init__(self, cell):
-        self.cell = cell
-        self.nets = defaultdict(lambda: defaultdict(list))
-
-    def box(self, layer, x0, y0, x1, y1, net=None):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        shape = gdstk.rectangle((x0, y0), (x1, y1), layer=LAYER[layer], datatype=0)
-        self.cell.add(shape)
-        if net:
-            self.nets[layer][net].append(shape)
-        return shape
-
-    def square(self, layer, x, y, size, net=None):
-        x, y = snap(x), snap(y)
-        return self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
-
-    def via(self, level, x, y, net):
-        lower = "Metal1" if level == 1 else f"Metal{level}"
-        self.square(f"Via{level}", x, y, CUT)
-        self.square(lower, x, y, PAD if level > 1 else WIRE, net)
-        self.square(f"Metal{level + 1}", x, y, PAD if level > 1 else WIRE, net)
-
-    def label(self, layer, x, y, net):
-        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=LAYER[layer], texttype=LABEL))
-
-    def check(self):
-        faults = 0
-        for layer, nets in self.nets.items():
-            grown = {net: gdstk.offset(shapes, SPACE[layer] / 2 - 0.001, join="miter") for net, shapes in nets.items()}
-            names = sorted(grown)
-            for index, first in enumerate(names):
-                for second in names[index + 1:]:
-                    overlap = gdstk.boolean(grown[first], grown[second], "and")
-                    if overlap:
-                        box = overlap[0].bounding_box()
-                        print(f"  {layer}: {first} and {second} too close near ({box[0][0]:.2f}, {box[0][1]:.2f})")
-                        faults += 1
-        return faults
+MIM_W = 4.3
+# The coupling capacitors' bottom plates are X and XB, so they are narrow, to keep 2.1 um from the next
+# column's: a neighbour's trip swings its X by about 1 V.
+CAP_WIDTH = {"cap_c": 2.5, "cap_cr": 2.5}
+# top-plate tabs, where each top plate leaves through TopMetal1 below its capacitor
+TABS = {"GP": 1.64, "GM": 4.16, "G2": 2.4, "G2R": 3.4, "SG": 2.9}
+# joins in Metal4 of the lines of a net drawn in separate wells
+JOINS = {"VDDA": 5.5, "VBP": 0.3, "VSSA": 4.98}
+# lines that every column of the array shares
+SHARED_LINES = ("VDDA", "VSSA", "VDDD", "VSSD", "INM", "VCM", "VBP", "AZ_IN", "AZ_OUT")
 
 
-def swap(nets):
-    return [TWIN.get(net, net) for net in nets]
+def swap(net):
+    return TWIN.get(net, net)
 
 
-def gate_ends(device):
-    return {"top": "right", "bottom": "left", **device.get("ends", {})}
+def device(name, pcell, w, l, strips, gates, x, at=None, twin=False):
+    """A device drawn turned a quarter, its fingers across the strip; gates are (net, side) a finger.
 
-
-def mirrored(device):
-    """The device's mirror image across the axis, with its nets swapped for their partners."""
-    flip = {"left": "right", "right": "left", "both": "both"}
-    image = dict(device, name=device["name"] + "_r", cell=device["name"], mirror=True, twin=False)
-    image["strips"] = swap(reversed(device["strips"]))
-    image["gates"] = swap(reversed(device["gates"]))
-    image["down"] = set(swap(device.get("down", ())))
-    image["bottom"] = set(swap(device.get("bottom", ())))
-    image["ends"] = {side: flip[end] for side, end in gate_ends(device).items()}
-    return image
-
-
-def expand(row):
-    """Devices left to right: the twins' left halves, the middle, then the mirror images."""
-    left = [dict(device, part="left") for device in row if device.get("twin")]
-    middle = [dict(device, part="middle") for device in row if not device.get("twin")]
-    right = [dict(mirrored(device), part="right") for device in reversed(left)]
-    return left + middle + right
-
-
-def is_nmos(device):
-    return device["pcell"] in ("nmos", "nmosHV")
-
-
-def geometry(cell, mirror=False):
-    """Metal1 strips and gate fingers as x ranges, the active width and the finger width."""
-    def ranges(layer):
-        boxes = [polygon.bounding_box() for polygon in cell.polygons if polygon.layer == layer and polygon.datatype == 0]
-        return sorted({(snap(b[0][0]), snap(b[1][0])) for b in boxes})
-    active = [polygon.bounding_box() for polygon in cell.polygons if polygon.layer == LAYER["Activ"]]
-    width = snap(max(b[1][0] for b in active))
-    height = snap(max(b[1][1] for b in active))
-    strips, fingers = ranges(LAYER["Metal1"]), ranges(LAYER["GatPoly"])
-    if mirror:
-        strips = sorted((snap(width - x1), snap(width - x0)) for x0, x1 in strips)
-        fingers = sorted((snap(width - x1), snap(width - x0)) for x0, x1 in fingers)
-    return strips, fingers, width, height
-
-
-def bounds(cell, layer, mirror=False):
-    boxes = [polygon.bounding_box() for polygon in cell.polygons if polygon.layer == LAYER[layer]]
-    if not boxes:
-        return None
-    x0, y0 = min(b[0][0] for b in boxes), min(b[0][1] for b in boxes)
-    x1, y1 = max(b[1][0] for b in boxes), max(b[1][1] for b in boxes)
-    if mirror:
-        width = geometry(cell)[2]
-        x0, x1 = width - x1, width - x0
-    return x0, y0, x1, y1
-
-
-def gate_side(device, net):
-    bottom = device.get("bottom", ())
-    return "bottom" if "*" in bottom or net in bottom else "top"
-
-
-def gate_up(device, side):
-    return not device.get("top_down", False) if side == "top" else device.get("bottom_up", False)
-
-
-def strip_up(device, net):
-    down = device.get("down", ())
-    return "*" not in down and net not in down
-
-
-def place(devices, widths, centers, lined, spread=0.0, offset=0.0):
-    """Device x positions and tap spans of one row.
-
-    Symmetric rows are centred on the axis, a row with devices lined up under strips of the row
-    above keeps them there, and any other row is centred on the axis and then offset.
+    Sides are "L" and "R" for gate bars beside the device and "TL" or "TR" for a dummy whose gate
+    joins its outer strip. `at` moves a strip's vias off its net's spine.
     """
-    x = x_end = 0.0
-    placed, spans = [], []
-    fixed = None
-    for index, device in enumerate(devices):
-        well = None if device.get("tap") is False else device.get("well", "VSSA")
-        if index:
-            previous = devices[index - 1]
-            x += DEVICE_GAP if well in (None, spans[-1][0]) else WELL_GAP
-            if previous["part"] != device["part"]:
-                x += spread
-        x += device.get("before", 0.0)
-        if well is not None and (not spans or well != spans[-1][0]):
-            if spans:
-                spans[-1][2] = x_end + TAP_REACH
-            spans.append([well, x - TAP_REACH, None])
-        cell = device.get("cell", device["name"])
-        if "line_up" in device:
-            target = lined[device["line_up"]] - centers[cell][device["strips"].index(device["line_up"][1])]
-            if fixed is None:
-                fixed = target - x
-            elif target - fixed < x - 0.001:
-                raise SystemExit(f"comparator: {device['name']} cannot line up under {device['line_up'][0]}")
-            x = target - fixed
-        placed.append([device, x])
-        if well is not None:
-            x_end = x + widths[cell]
-        x += widths[cell]
-    spans[-1][2] = x_end + TAP_REACH
-    shift = snap(fixed if fixed is not None else AXIS - (placed[0][1] + x) / 2 + offset)
-    return ([(device, snap(x0 + shift)) for device, x0 in placed],
-            [(net, snap(t0 + shift), snap(t1 + shift)) for net, t0, t1 in spans])
+    return {"name": name, "pcell": pcell, "w": w, "l": l, "strips": strips, "gates": gates, "x": x,
+            "at": at or {}, "twin": twin}
+
+
+def mirror_at(x):
+    return [snap(PITCH - v) for v in x] if isinstance(x, list) else snap(PITCH - x)
+
+
+def mirrored(item):
+    flip = {"L": "R", "R": "L", "TL": "TR", "TR": "TL"}
+    return dict(item, name=item["name"] + "_r", x=PITCH - item["x"] - item["w"], twin=False,
+                strips=[swap(net) for net in item["strips"]],
+                gates=[(swap(net), flip[side]) for net, side in item["gates"]],
+                at={swap(net): mirror_at(item["at"].get(net, SPINES[net])) for net in item["strips"]})
+
+
+# Rows from the bottom: ("tap", net, well) bands span the strip and abut the neighbours, ("line",
+# net, width) is a Metal3 line across the strip, ("cap", ...) a MIM capacitor with its top and
+# bottom plates, and anything else a group of devices, one a row and a twin beside its image. The
+# thin-oxide output stage sits under a VSSA guard, away from the preamp.
+def plan():
+    a = "VSSA"
+    return [
+        # output inverter and stage 4
+        ("tap", "VDDD", "VDDD"),
+        ("line", "VDDD", 0.8),
+        ("well", "VDDD", [
+            device("inverter_p", "pmos", 0.75, 0.13, ["VDDD", "OUT"], [("D4", "R")], 0.47),
+            device("stage4_p", "pmos", 0.5, 0.13, ["PB", "VDDD", "D4"], [("PB", "R"), ("PB", "R")], 3.1)]),
+        ("row", [device("inverter_n", "nmos", 0.5, 0.13, ["VSSD", "OUT"], [("D4", "R")], 0.72)]),
+        ("line", "VSSD", 0.6),
+        ("tap", a, None),
+        ("line", a, 0.8),
+
+        # Stage 3's NMOS lie right under its pair, so that D3 runs straight down: each femtofarad
+        # on D3 cost about 1.1 ns at ss_cold and 85 C.
+        ("hv", [
+            device("stage4_ref", "nmosHV", 0.5, 0.5, [a, "PB"], [("MB", "L")], 3.56, at={a: 4.8}),
+            device("stage3_n", "nmosHV", 0.75, 0.5, ["MB", a, "D3"], [("MB", "L"), ("MB", "L")], 2.88, at={a: 4.8}),
+            device("stage4_in", "nmosHV", 0.5, 0.5, [a, "D4"], [("D3", "R")], 2.47, at={a: 1.0})]),
+        ("well", "VDDA", [
+            device("stage3_pair", "pmosHV", 2.0, 0.45, ["D3", "TAIL3", "MB"], [("D2R", "R"), ("D2", "L")], 1.9),
+            device("stage3_tail", "pmosHV", 2.0, 2.0, ["TAIL3", "VDDA", "TAIL3"], [("VBP", "L"), ("VBP", "L")], 1.0,
+                   at={"VDDA": 2.9}),
+            device("stage2_load", "pmosHV", 1.2, 2.0, ["VDDA", "D2"], [("VBP", "L")], 1.0, twin=True,
+                   at={"VDDA": 2.1})]),
+        ("tap", "VDDA", "VDDA"),
+        ("line", "VDDA", 0.8),
+        ("line", "VBP", 0.6),
+        ("tap", a, None),
+        ("line", a, 0.8),
+
+        # stage 2 halves and the gate drive of their switches
+        ("hv", [
+            device("stage2_n", "nmosHV", 1.4, 0.45, [a, "D2"], [("G2", "L")], 1.03, twin=True),
+            device("stage2_diode", "nmosHV", 0.35, 1.0, ["D2", a], [("D2", "L")], 1.17, twin=True),
+            device("stage2_switch", "nmosHV", 0.6, 0.45, ["D2S", "G2"], [("SG", "R")], 1.72, twin=True),
+            device("az_inverter_n", "nmosHV", 0.3, 0.45, ["AZOB", a], [("AZ_OUT", "R")], 3.75),
+            device("sg_pulldown", "nmosHV", 0.3, 20.0, ["SG", a], [("AZOB", "R")], 3.02)]),
+        ("line", "AZ_OUT", 0.6),
+        ("well", "VDDA", [
+            device("az_inverter_p", "pmosHV", 0.6, 0.45, ["VDDA", "AZOB"], [("AZ_OUT", "R")], 3.45, at={"VDDA": 2.25}),
+            device("sg_pullup", "pmosHV", 0.6, 0.45, ["SG", "VDDA"], [("AZOB", "R")], 2.72, at={"VDDA": 2.25})]),
+        ("tap", "VDDA", "VDDA"),
+        ("line", "VDDA", 0.8),
+        ("tap", a, None),
+        ("line", a, 0.8),
+
+        # coupling capacitors, then the preamp
+        ("cap", "cap_sg", 8.36, "SG", a),
+        ("cap", "cap_cr", 52.2, "G2R", "XB"),
+        ("cap", "cap_c", 52.2, "G2", "X"),
+        ("tap", a, None),
+        ("line", a, 0.8),
+        ("hv", [
+            device("mirror_diode", "nmosHV", 0.35, 3.0, ["X", a], [("X", "R")], 1.6, at={a: 1.6}, twin=True),
+            device("mirror", "nmosHV", 1.4, 3.0, [a, a, "XB", a, "X", a, "X", a, "XB", a, a],
+                   [(a, "TL")] + [("XB", "R")] * 8 + [(a, "TL")], 2.2, at={a: 2.9})]),
+        ("tap", a, None),
+        ("line", a, 0.8),
+        ("tap", "VDDA", "VDDA"),
+        ("line", "VDDA", 0.8),
+        ("well", "VDDA", [
+            device("pair", "pmosHV", 1.8, 0.4, pair_strips(), pair_gates(), 2.0),
+            device("tail", "pmosHV", 3.0, 2.0, ["VDDA", "TAIL"] * 2 + ["VDDA"],
+                   [("VBP", "L"), ("VBP", "R")] * 2, 1.4, at={"VDDA": [1.9, 3.9]})]),
+        ("tap", "VDDA", "VDDA"),
+        ("line", "VDDA", 0.8),
+        ("line", "VBP", 0.6),
+        ("hv", [device("input_switch", "nmosHV", 0.6, 0.45, ["VCM", "GP"], [("AZ_IN", "L")], 1.2, twin=True)]),
+        ("line", "VCM", 0.6),
+        ("line", "AZ_IN", 0.6),
+        ("tap", a, None),
+        ("line", a, 0.8),
+
+        # input capacitors, the ramp's bottom plate across the strip and the pixel's under the top edge
+        ("cap", "cap_m", 306.8, "GM", "INM"),
+        ("cap", "cap_p", 306.8, "GP", "INP"),
+    ]
+
+
+PATTERN = "AABBBBAAAABBBBAAAABB"
+
+
+def pair_strips():
+    """Strips of the input pair: pairs of fingers share a drain, in the pattern above, with dummies at the ends."""
+    strips = ["TAIL"]
+    for index in range(0, len(PATTERN), 2):
+        strips += ["TAIL", "X" if PATTERN[index] == "A" else "XB"]
+    return strips + ["TAIL", "TAIL"]
+
+
+def pair_gates():
+    """The pattern read backwards is its own mirror image, so GP's fingers and GM's are a half turn apart."""
+    return [("TAIL", "TL")] + [("GP", "L") if p == "A" else ("GM", "R") for p in PATTERN] + [("TAIL", "TR")]
+
+
+class Strip:
+    """The strip as it is drawn upwards from its bottom edge."""
+
+    def __init__(self, cells):
+        self.cell = gdstk.Cell("comparator_core")
+        self.draw = Drawing(self.cell)
+        self.cells = cells
+        self.y = 0.0
+        self.points = defaultdict(list)      # net: [(x, y)] where its spine must reach
+        self.lines = defaultdict(list)       # net: [y] of Metal3 lines
+        self.taps = defaultdict(list)        # net: [(y0, y1)] of tap bands
+        self.regions = []                    # (step, kind, net, y0, y1) of device groups
+        self.caps = {}                       # name: (y0, y1, top net, bottom net)
+        self.spans = {}                      # step: (y0, y1) of each tap band
+        self.rows = {}                       # device name: (y0, y1) of its row
+        self.top_edge = 0.0
+
+    def device(self, item, y0):
+        """Draw one device turned a quarter with its gate bars and strip vias; returns its length."""
+        draw = self.draw
+        cell = self.cells[cell_name(item)]
+        strips, fingers, length = geometry(cell)
+        x0 = item["x"]
+        x1 = snap(x0 + item["w"])
+        self.cell.add(gdstk.Reference(cell, (x1, y0), rotation=math.pi / 2))
+        assert len(strips) == len(item["strips"]) and len(fingers) == len(item["gates"]), item["name"]
+        strips = [(snap(y0 + s0), snap(y0 + s1)) for s0, s1 in strips]
+        fingers = [(snap(y0 + f0), snap(y0 + f1)) for f0, f1 in fingers]
+
+        # gate bars beside the device, one a side
+        bar_x = {"L": snap(x0 - BAR), "R": snap(x1 + BAR)}
+        bar_nets = {}
+        for side in ("L", "R"):
+            chosen = [(f, net) for f, (net, s) in zip(fingers, item["gates"]) if s == side]
+            if not chosen:
+                continue
+            net = chosen[0][1]
+            assert all(n == net for _, n in chosen), item["name"]
+            bar_nets[side] = net
+            edge, head = (x0 - 0.18, x0 - 0.40) if side == "L" else (x1 + 0.18, x1 + 0.40)
+            centers = [(f0 + f1) / 2 for (f0, f1), _ in chosen]
+            for (f0, f1), _ in chosen:
+                draw.box("GatPoly", edge, f0, head, f1, net)
+                draw.square("Cont", bar_x[side], (f0 + f1) / 2, 0.16)
+            low, high = min(centers), max(centers)
+            draw.box("GatPoly", bar_x[side] - 0.18, low - 0.18, bar_x[side] + 0.18, high + 0.18, net)
+            joined = [(s0 + s1) / 2 for (s0, s1), strip_net in zip(strips, item["strips"]) if strip_net == net]
+            draw.box("Metal1", bar_x[side] - 0.15, min([low] + joined) - 0.15, bar_x[side] + 0.15,
+                     max([high] + joined) + 0.15, net)
+            if net not in item["strips"]:
+                via1(draw, bar_x[side], (low + high) / 2, net)
+                self.points[net].append((bar_x[side], (low + high) / 2))
+
+        # dummies whose gates join their outer strip
+        for index, ((f0, f1), (net, side)) in enumerate(zip(fingers, item["gates"])):
+            if side not in ("TL", "TR"):
+                continue
+            outer = strips[0] if index == 0 else strips[-1]
+            x = bar_x[side[1]]
+            edge, head = (x0 - 0.18, x0 - 0.40) if side == "TL" else (x1 + 0.18, x1 + 0.40)
+            draw.box("GatPoly", edge, f0, head, f1, net)
+            draw.box("GatPoly", x - 0.18, (f0 + f1) / 2 - 0.18, x + 0.18, (f0 + f1) / 2 + 0.18, net)
+            draw.square("Cont", x, (f0 + f1) / 2, 0.16)
+            middle = (outer[0] + outer[1]) / 2
+            draw.box("Metal1", x - 0.15, min(middle, (f0 + f1) / 2) - 0.15, x + 0.15, max(middle, (f0 + f1) / 2) + 0.15, net)
+            draw.box("Metal1", min(x, x0), outer[0], max(x, x1), outer[1], net)
+
+        # strips onto their spines, reaching out through the side without a bar
+        for (s0, s1), net in zip(strips, item["strips"]):
+            middle = snap((s0 + s1) / 2)
+            xs = item["at"].get(net, SPINES[net])
+            xs = xs if isinstance(xs, list) else [xs]
+            reach = [x + d for x in xs for d in (-0.15, 0.15)] + [bar_x[s] for s, n in bar_nets.items() if n == net]
+            draw.box("Metal1", min(x0, *reach), s0, max(x1, *reach), s1, net)
+            for x in xs:
+                via1(draw, x, middle, net)
+                self.points[net].append((x, middle))
+        return length
+
+    def row(self, items):
+        y0 = snap(self.y + ROW_GAP)
+        lengths = [self.device(item, y0) for item in items]
+        self.y = y0 + max(lengths)
+        for item in items:
+            self.rows[item["name"]] = (y0, self.y)
+
+    def tap(self, net, well):
+        y0 = snap(self.y + ROW_GAP)
+        self.cell.add(gdstk.Reference(self.cells["ntap" if well else "ptap"], (0, y0)))
+        self.draw.box("Metal1", 0.1, y0 + 0.03, PITCH - 0.1, y0 + 0.97, net)
+        self.taps[net].append((y0, y0 + 1.0))
+        self.y = y0 + 1.0
+        return y0, self.y
+
+    def line(self, net, width):
+        y = snap(self.y + 0.25 + width / 2)
+        self.draw.box("Metal3", 0, y - width / 2, PITCH, y + width / 2, net)
+        self.lines[net].append(y)
+        self.y = y + width / 2
+
+    def cap(self, name, length, top, bottom):
+        """A MIM along the strip on its bottom plate, which lies 0.6 um beyond it; the ramp's spans the strip."""
+        y0 = snap(self.y + 3.2)
+        width = CAP_WIDTH.get(name, MIM_W)
+        x0 = snap(MIDDLE - width / 2)
+        self.cell.add(gdstk.Reference(self.cells[name], (x0, y0)))
+        left, right = (0, PITCH) if bottom == "INM" else (x0 - 0.6, x0 + width + 0.6)
+        self.draw.box("Metal5", left, y0 - 0.6, right, y0 + length + 0.6, bottom)
+        self.caps[name] = (y0, y0 + length, top, bottom)
+        self.y = y0 + length + 0.6
+
+
+def via1(draw, x, y, net):
+    """Via1 whose Metal2 landing is no wider than a spine."""
+    draw.square("Via1", x, y, 0.19)
+    draw.square("Metal1", x, y, 0.3, net)
+    draw.box("Metal2", x - SPINE / 2, y - 0.15, x + SPINE / 2, y + 0.15, net)
+
+
+def via2(draw, x, y, net):
+    """Via2 whose Metal2 landing is no wider than a spine."""
+    draw.square("Via2", x, y, 0.19)
+    draw.box("Metal2", x - SPINE / 2, y - 0.2, x + SPINE / 2, y + 0.2, net)
+    draw.square("Metal3", x, y, 0.4, net)
+
+
+def via3(draw, x, y, net):
+    """Via3 whose Metal4 landing is no wider than a spine."""
+    draw.square("Via3", x, y, 0.19)
+    draw.square("Metal3", x, y, 0.4, net)
+    draw.box("Metal4", x - SPINE / 2, y - 0.2, x + SPINE / 2, y + 0.2, net)
+
+
+def cell_name(item):
+    ng = len(item["gates"])
+    return f"{item['pcell']}_w{item['w'] * ng:g}_l{item['l']:g}_ng{ng}".replace(".", "p")
+
+
+def geometry(cell):
+    """Metal1 strips and gate fingers as x ranges of the PCell, and its active length."""
+    def ranges(layer):
+        boxes = [p.bounding_box() for p in cell.polygons if p.layer == layer and p.datatype == 0]
+        return sorted({(snap(b[0][0]), snap(b[1][0])) for b in boxes})
+    active = [p.bounding_box() for p in cell.polygons if p.layer == LAYER["Activ"][0]]
+    return ranges(LAYER["Metal1"][0]), ranges(LAYER["GatPoly"][0]), snap(max(b[1][0] for b in active))
+
+
+def expand(items):
+    out = []
+    for item in items:
+        out.append(item)
+        if item["twin"]:
+            out.append(mirrored(item))
+    return out
+
+
+def rows_of(items):
+    """Devices stacked one a row, a twin beside its image."""
+    rows = []
+    for item in items:
+        if item["name"].endswith("_r"):
+            rows[-1].append(item)
+        else:
+            rows.append([item])
+    return rows
+
+
+def make_cells(steps):
+    """Every distinct device, capacitor and tap from the kit's PCells, read back."""
+    requests, seen = [], set()
+    for step in steps:
+        if step[0] in ("well", "hv", "row"):
+            for item in step[-1]:
+                key = cell_name(item)
+                if key not in seen:
+                    seen.add(key)
+                    ng = len(item["gates"])
+                    requests.append([key, item["pcell"], {"w": f"{snap(item['w'] * ng):g}u", "l": f"{item['l']:g}u",
+                                                          "ng": str(ng)}])
+        elif step[0] == "cap":
+            requests.append([step[1], "cmim", {"w": f"{CAP_WIDTH.get(step[1], MIM_W):g}u", "l": f"{step[2]:g}u"}])
+    requests += [["ptap", "ptap1", {"w": f"{PITCH:g}u", "l": "1u"}], ["ntap", "ntap1", {"w": f"{PITCH:g}u", "l": "1u"}]]
+    gds = OUT / "comparator_devices.gds"
+    pcells.draw(requests, gds)
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(gds), unit=1e-6).cells}
+
+    # drop the MIMs' own TopMetal1 and vias, which cover the whole capacitor
+    for name, cell in cells.items():
+        if name.startswith("cap_"):
+            cell.filter([LAYER["TopMetal1"], LAYER["Vmim"]], remove=True)
+    return cells
 
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    rows = [expand(row) for row in ROWS]
-    symmetric = [any(device["part"] != "middle" for device in row) or len(row) == 1 for row in rows]
-
-    # generate the PCells with KLayout
+    steps = [(s[0], s[1], expand(s[2])) if s[0] == "well" else (s[0], expand(s[1])) if s[0] in ("hv", "row") else s
+             for s in plan()]
     print("comparator: generating PCells")
-    requests = [[device["name"], device["pcell"], {"w": device["w"], "l": device["l"], "ng": str(device["ng"])}]
-                for row in rows for device in row if not device.get("mirror")]
-    requests += [[name, "cmim", {"w": size, "l": size}] for name, size, _, _ in CAPS]
-    devices_gds = OUT / "comparator_devices.gds"
-    pcells.draw(requests, devices_gds)
-    cells = {cell.name: cell for cell in gdstk.read_gds(str(devices_gds), unit=1e-6).cells}
-    widths = {name: geometry(cells[name])[2] for name, _, _ in requests if not name.startswith("cap")}
-    centers = {name: [(s0 + s1) / 2 for s0, s1 in geometry(cells[name])[0]] for name in widths}
-    row_height = [max(geometry(cells[device.get("cell", device["name"])])[3] for device in row) for row in rows]
+    strip = Strip(make_cells(steps))
+    draw = strip.draw
 
-    # nets of each channel: strips and top gates of the row below, bottom gates and taps of the row above
-    channel_nets = [set() for _ in range(len(rows) + 1)]
-    for row_index, row in enumerate(rows):
-        for device in row:
-            for net in device["strips"]:
-                channel_nets[row_index + strip_up(device, net)].add(net)
-            for net in device["gates"]:
-                channel_nets[row_index + gate_up(device, gate_side(device, net))].add(net)
-        channel_nets[row_index + (row_index in TAPS_ABOVE)].update(
-            device.get("well", "VSSA") for device in row if device.get("tap") is not False)
-
-    # stack channels and rows; partners share a slot
-    track_y, row_y = [], []
-    y = 0.0
-    for index, nets in enumerate(channel_nets):
-        keys = sorted({SHARED.get(net, net) for net in nets}, key=ORDER.index)
-        slots, position = {}, 0
-        for number, key in enumerate(keys):
-            if number and (key in QUIET or keys[number - 1] in QUIET):
-                position += 1
-            slots[key] = position
-            position += 1
-        track_y.append({net: snap(y + 0.6 + slots[SHARED.get(net, net)] * PITCH) for net in nets})
-        y += 1.2 + max(position - 1, 0) * PITCH
-        if index < len(rows):
-            above = index in TAPS_ABOVE
-            row_y.append(snap(y + (0.96 if above else 0.3 + 2 * TAP)))
-            y = row_y[-1] + row_height[index] + (2 * TAP + 0.3 if above else 0.96)
-    block_top = y
-    print(f"comparator: {len(rows)} rows, channels of {[len(nets) for nets in channel_nets]} tracks, "
-          f"block height {block_top:.1f} um")
-
-    top = gdstk.Cell("comparator_core")
-    draw = Drawing(top)
-    channels = [defaultdict(list) for _ in channel_nets]
-    m2_stubs = []
-
-    def stub(draw, found, channel, net, x, y_end):
-        y_track = track_y[channel][net]
-        draw.box("Metal2", x - WIRE / 2, min(y_end, y_track) - 0.2, x + WIRE / 2, max(y_end, y_track) + 0.2, net)
-        draw.via(2, x, y_track, net)
-        found.append((channel, net, x, min(y_end, y_track), max(y_end, y_track)))
-
-    def clash(net, x, y0, y1):
-        """Another stub too near; one of the same net on the same line simply joins it."""
-        return any(abs(x - other) < 0.745 and y1 > other0 - 0.65 and y0 < other1 + 0.65
-                   and not (net == other_net and abs(x - other) < 0.001)
-                   for _, other_net, other, other0, other1 in m2_stubs)
-
-    def draw_row(draw, row_index, placed):
-        """Devices, strips and gate bars of one row; returns its stubs and thick oxide boxes."""
-        base, height = row_y[row_index], row_height[row_index]
-        found, oxide = [], []
-        for device, x0 in placed:
-            mirror = device.get("mirror", False)
-            cell = cells[device.get("cell", device["name"])]
-            strips, fingers, width, w_device = geometry(cell, mirror)
-            if mirror:
-                draw.cell.add(gdstk.Reference(cell, (x0 + width, base), rotation=math.pi, x_reflection=True))
-            else:
-                draw.cell.add(gdstk.Reference(cell, (x0, base)))
-            assert len(strips) == len(device["strips"]) and len(fingers) == len(device["gates"]), device["name"]
-            box = bounds(cell, "ThickGateOx", mirror)
-            if box:
-                oxide.append((x0 + box[0], base + box[1], x0 + box[2], base + box[3]))
-
-            # strips to the channel above or below
-            for (s0, s1), net in zip(strips, device["strips"]):
-                center = x0 + (s0 + s1) / 2
-                draw.box("Metal1", x0 + s0, base, x0 + s1, base + w_device, net)
-                draw.via(1, center, base + w_device / 2, net)
-                stub(draw, found, row_index + strip_up(device, net), net, center, base + w_device / 2)
-
-            # fingers onto a gate bar above or below the row
-            for (f0, f1), net in zip(fingers, device["gates"]):
-                draw.box("GatPoly", x0 + f0, base - 0.18, x0 + f1, base + w_device + 0.18, net)
-            for side in ("top", "bottom"):
-                chosen = [(f0, f1, net) for (f0, f1), net in zip(fingers, device["gates"]) if gate_side(device, net) == side]
-                if not chosen:
-                    continue
-                net = chosen[0][2]
-                assert all(item[2] == net for item in chosen), device["name"]
-                sign = 1 if side == "top" else -1
-                edge = base + height if side == "top" else base
-                contact = edge + sign * 0.58
-                for f0, f1, _ in chosen:
-                    draw.box("GatPoly", x0 + f0, base + w_device if side == "top" else base, x0 + f1, edge + sign * 0.5, net)
-                    draw.square("Cont", x0 + (f0 + f1) / 2, contact, 0.16)
-
-                # the bar encloses the contacts of thin fingers, which are narrower than a contact
-                first = min(chosen[0][0], (chosen[0][0] + chosen[0][1]) / 2 - 0.15)
-                last = max(chosen[-1][1], (chosen[-1][0] + chosen[-1][1]) / 2 + 0.15)
-                draw.box("GatPoly", x0 + first, edge + sign * 0.40, x0 + last, edge + sign * 0.76, net)
-                end = gate_ends(device)[side]
-                ends = [x0 - 0.6] * (end in ("left", "both")) + [x0 + width + 0.6] * (end in ("right", "both"))
-                if end == "finger":
-                    ends = [x0 + (chosen[0][0] + chosen[-1][1]) / 2]
-                left = min([x0 + first] + [x - 0.15 for x in ends])
-                right = max([x0 + last] + [x + 0.15 for x in ends])
-                draw.box("Metal1", left, edge + sign * 0.43, right, edge + sign * 0.73, net)
-                for via_x in ends:
-                    draw.via(1, via_x, contact, net)
-                    stub(draw, found, row_index + gate_up(device, side), net, via_x, contact)
-        return found, oxide
-
-    # Place the symmetric rows first, from the top, spreading their halves from the axis until
-    # their stubs clear the rows already drawn; the other rows follow downwards and shift instead,
-    # except where their devices line up under the strips of the row above.
-    order = [index for index in reversed(range(len(rows))) if symmetric[index]]
-    order += [index for index in reversed(range(len(rows))) if not symmetric[index]]
-    placements = [None] * len(rows)
-    lined = {}
-    for row_index in order:
-        for step in range(200):
-            if symmetric[row_index]:
-                placed, spans = place(rows[row_index], widths, centers, lined, spread=step * 0.05)
-            else:
-                shift = (step // 2 + step % 2) * 0.05 * (1 - 2 * (step % 2))
-                placed, spans = place(rows[row_index], widths, centers, lined, offset=shift)
-            trial, _ = draw_row(Drawing(gdstk.Cell("trial")), row_index, placed)
-            if not any(clash(net, x, y0, y1) for _, net, x, y0, y1 in trial):
-                break
-            if any("line_up" in device for device in rows[row_index]):
-                raise SystemExit(f"comparator: row {row_index} clashes where it lines up")
+    # stack the plan upwards
+    for index, step in enumerate(steps):
+        kind = step[0]
+        if kind == "tap":
+            strip.spans[index] = strip.tap(step[1], step[2])
+        elif kind == "line":
+            strip.line(step[1], step[2])
+        elif kind == "cap":
+            strip.cap(*step[1:])
         else:
-            raise SystemExit(f"comparator: row {row_index} has no clear place")
-        if step:
-            print(f"comparator: row {row_index} {'spread' if symmetric[row_index] else 'shifted'} after {step} trials")
-        found, oxide = draw_row(draw, row_index, placed)
-        for channel, net, x, _, _ in found:
-            channels[channel][net].append(x)
-        m2_stubs.extend(found)
-        placements[row_index] = (placed, spans, oxide)
-        for device, x0 in placed:
-            strips = geometry(cells[device.get("cell", device["name"])], device.get("mirror", False))[0]
-            for (s0, s1), net in zip(strips, device["strips"]):
-                lined[(device["name"], net)] = snap(x0 + (s0 + s1) / 2)
+            strip.y += WELL_GAP
+            start = snap(strip.y + ROW_GAP)
+            for row in rows_of(step[-1]):
+                strip.row(row)
+            strip.regions.append((index, kind, step[1] if kind == "well" else None, start, strip.y))
+            strip.y += WELL_GAP
+    print(f"comparator: stacked {len(steps)} steps, {strip.y:.1f} um")
 
-    # place the coupling capacitors beside the stage-2 rows and under the mirror, SG's columns between
-    inner = max(max(AXIS - t0, t1 - AXIS) + 0.24 for index in STAGE2_ROWS for _, t0, t1 in placements[index][1])
-    sg_column = snap(AXIS - inner - 0.8)
-    cap_edge = snap(AXIS - inner - 2.6)
-    row_bottom = [row_y[index] - (0.76 if index in TAPS_ABOVE else 2 * TAP) for index in range(len(rows))]
-    cap_top = snap(row_bottom[STAGE2_ROWS[1] + 1] - 0.6)
-    coupling = um(CAPS[2][1])
-    places = {"cap_c": (snap(cap_edge - 0.6 - coupling), snap(cap_top - 0.6 - coupling))}
-    places["cap_cr"] = (mirror_x(cap_edge - 0.6), places["cap_c"][1])
-    keep_out = [(places["cap_c"][0] - 1.2, cap_edge + 1.2), (mirror_x(cap_edge + 1.2), mirror_x(places["cap_c"][0] - 1.2))]
-    if places["cap_c"][1] - 0.6 < row_bottom[STAGE2_ROWS[0]]:
-        raise SystemExit("comparator: the coupling capacitors reach below the stage-2 rows")
+    # wire it: OUT leaves at the bottom edge
+    strip.points["OUT"].append((SPINES["OUT"], 0.1))
+    wells_and_oxide(strip, steps)
+    wire_caps(strip)
+    wire_spines(strip)
 
-    # generate the taps as one more set of PCells
-    requests = []
-    for row_index, (placed, spans, _) in enumerate(placements):
-        for index, (net, t0, t1) in enumerate(spans):
-            group = [device for device, x0 in placed if device.get("well", "VSSA") == net and t0 < x0 < t1]
-            kind = "ptap1" if is_nmos(group[0]) else "ntap1"
-            requests.append([f"tap{row_index}_{index}", kind, {"w": f"{snap(t1 - t0):.3f}u", "l": f"{TAP}u"}])
-    taps_gds = OUT / "comparator_taps.gds"
-    pcells.draw(requests, taps_gds)
-    cells.update({cell.name: cell for cell in gdstk.read_gds(str(taps_gds), unit=1e-6).cells})
-
-    for row_index, (placed, spans, oxide) in enumerate(placements):
-        base = row_y[row_index]
-
-        # Draw one thick oxide region for each tap group of thick devices, since the devices' own
-        # ones would leave gaps under 0.86 um; the thin devices stay outside.
-        for _, t0, t1 in spans:
-            boxes = [b for b in oxide if t0 < (b[0] + b[2]) / 2 < t1]
-            if boxes:
-                draw.box("ThickGateOx", min(b[0] for b in boxes), min(b[1] for b in boxes),
-                         max(b[2] for b in boxes), max(b[3] for b in boxes))
-
-        # draw the taps, each PMOS group in its own well
-        above = row_index in TAPS_ABOVE
-        tap_y = base + row_height[row_index] + TAP if above else base - 2 * TAP
-        tap_channel = row_index + above
-        for index, (net, t0, t1) in enumerate(spans):
-            group = [(device, x0) for device, x0 in placed if device.get("well", "VSSA") == net and t0 < x0 < t1]
-            top.add(gdstk.Reference(cells[f"tap{row_index}_{index}"], (t0, tap_y)))
-            draw.box("Metal1", t0 + 0.18, tap_y + 0.03, t1 - 0.18, tap_y + 0.97, net)
-            if not is_nmos(group[0][0]):
-                right = max(x0 + widths[device.get("cell", device["name"])] for device, x0 in group) + 0.62
-                draw.box("NWell", min(t0 - 0.24, group[0][1] - 0.62), min(tap_y - 0.24, base - 0.62),
-                         max(t1 + 0.24, right), max(tap_y + TAP + 0.24, base + row_height[row_index] + 0.62))
-
-            # join the tap about every 6 um where the channel is clear, in mirrored pairs on a symmetric row
-            if symmetric[row_index] and (t0 + t1) / 2 > AXIS + 0.01:
-                continue
-            track = track_y[tap_channel][net]
-            near_caps = places["cap_c"][1] - 1.2 < track < cap_top + 1.2
-            candidates = [snap(t0 + 0.6 + k * 0.05) for k in range(int((t1 - t0 - 1.2) / 0.05) + 1)]
-            targets = [t0 + 0.6 + k * 6.0 for k in range(int((t1 - t0 - 1.2) / 6.0) + 1)] + [t1 - 0.6]
-            if symmetric[row_index]:
-                targets = [x for x in targets if x < AXIS] + ([AXIS] if t1 > AXIS else [])
-            taken = []
-            for target in targets:
-                for candidate in sorted(candidates, key=lambda c: abs(c - target)):
-                    pair = {candidate, mirror_x(candidate)} if symmetric[row_index] else {candidate}
-                    if len(pair) == 2 and abs(candidate - AXIS) < 1.0:
-                        continue
-                    if all(not (near_caps and any(x0 <= x <= x1 for x0, x1 in keep_out))
-                           and not clash(net, x, min(track, tap_y + 0.5), max(track, tap_y + 0.5))
-                           and all(abs(x - c) > 2 for c in taken) for x in pair):
-                        taken.extend(sorted(pair))
-                        break
-            if not taken:
-                raise SystemExit(f"comparator: the {net} tap of row {row_index} has no clear place for its stub")
-            for tap_x in taken:
-                draw.via(1, tap_x, tap_y + 0.5, net)
-                found = []
-                stub(draw, found, tap_channel, net, tap_x, tap_y + 0.5)
-                channels[tap_channel][net].append(tap_x)
-                m2_stubs.extend(found)
-
-    # place the input capacitors above the block and the SG capacitor on SG's left column
-    cap_y = snap(block_top + 4.0)
-    places["cap_p"] = (snap(AXIS - 1.6 - 36.5), cap_y)
-    places["cap_m"] = (snap(AXIS + 1.6), cap_y)
-    sg_side = um(CAPS[4][1])
-    places["cap_sg"] = (snap(sg_column - sg_side / 2), snap(row_bottom[STAGE2_ROWS[0]] - 1.2 - sg_side - 0.6))
-    if places["cap_sg"][1] - 0.6 < row_y[0] + row_height[0] + 1.5:
-        raise SystemExit("comparator: the SG capacitor reaches the bottom row")
-    for name, size, top_net, bottom_net in CAPS:
-        x0, y0 = places[name]
-        side = um(size)
-        top.add(gdstk.Reference(cells[name], (x0, y0)))
-        draw.box("Metal5", x0 - 0.6, y0 - 0.6, x0 + side + 0.6, y0 + side + 0.6, bottom_net)
-        if top_net in PORTS:
-            draw.label("TopMetal1", x0 + side / 2, y0 + side / 2, top_net)
-
-    # Choose the columns: SG outside the stage-2 rows and down to its capacitor, X and XB down to
-    # theirs between the mirror's stubs, VBP on the axis with the two supplies mirrored about it,
-    # and the others near the middle of their stubs inside SG's columns. Each column is its x, the
-    # channels it joins and any plate it reaches.
-    present = defaultdict(set)
-    for index, channel in enumerate(channels):
-        for net in channel:
-            present[net].add(index)
-    sg_x, sg_y = places["cap_sg"]
-    sg_bottom = snap(sg_y - 0.6)
-    stubs_x = [x for _, _, x, _, _ in m2_stubs]
-    x_column = next(snap(cap_edge - 1.6 - k * 0.05) for k in range(400)
-                    if all(abs(cap_edge - 1.6 - k * 0.05 - x) > 0.8 for x in stubs_x))
-    columns = {"SG": [(sg_column, sorted(present["SG"]), [sg_bottom - 1.0]),
-                      (mirror_x(sg_column), sorted(present["SG"]), [])],
-               "X": [(x_column, sorted(present["X"]), [cap_top + 1.0])],
-               "XB": [(mirror_x(x_column), sorted(present["XB"]), [cap_top + 1.0])],
-               "VBP": [(AXIS, sorted(present["VBP"]), [])],
-               "VSSA": [(snap(AXIS - PITCH), sorted(present["VSSA"]), [])],
-               "VDDA": [(snap(AXIS + PITCH), sorted(present["VDDA"]), [])]}
-    taken_x = [x for entries in columns.values() for x, _, _ in entries]
-    window = inner - 1.6
-    for net in sorted(present, key=lambda net: (-len(present[net]), net)):
-        if net in columns or len(present[net]) < 2:
-            continue
-        xs = sorted(x for channel in channels for x in channel.get(net, []) if abs(x - AXIS) < window)
-        wanted = xs[len(xs) // 2] if xs else AXIS
-        slots = sorted((snap(AXIS + k * 0.05) for k in range(-int(window / 0.05), int(window / 0.05) + 1)),
-                       key=lambda x: abs(x - wanted))
-        x = next(x for x in slots if all(abs(x - other) >= PITCH for other in taken_x))
-        columns[net] = [(x, sorted(present[net]), [])]
-        taken_x.append(x)
-
-    # bring the input capacitors' plates straight down onto their tracks, mirrored
-    last = len(rows)
-    gp = channels[last]["GP"]
-    for net, x in (("GP", snap((min(gp) + max(gp)) / 2)), ("GM", mirror_x(snap((min(gp) + max(gp)) / 2)))):
-        channels[last][net].append(x)
-        low, high = track_y[last][net], cap_y - 2.6
-        draw.via(3, x, low, net)
-        draw.box("Metal4", x - WIRE / 2, low - 0.2, x + WIRE / 2, high + 0.2, net)
-        draw.via(4, x, high, net)
-        draw.box("Metal5", x - 0.3, high - 0.3, x + 0.3, cap_y - 0.3, net)
-
-    # run the stage-2 gates along their tracks onto the coupling capacitors' bottom plates
-    g2_channel = STAGE2_ROWS[1] + 1
-    for net, x, plate in (("G2", cap_edge + 0.6, cap_edge), ("G2R", mirror_x(cap_edge + 0.6), mirror_x(cap_edge))):
-        y_track = track_y[g2_channel][net]
-        channels[g2_channel][net].append(x)
-        draw.via(3, x, y_track, net)
-        draw.via(4, x, y_track, net)
-        draw.box("Metal5", min(x, plate) - 0.3, y_track - 0.3, max(x, plate) + 0.3, y_track + 0.3, net)
-
-    # reach the top plates through TopVia1, on Metal5 pads clear of the bottom plates
-    plates = [("X", x_column, cap_top + 1.0, cap_top - 2.5), ("XB", mirror_x(x_column), cap_top + 1.0, cap_top - 2.5),
-              ("SG", sg_column, sg_bottom - 1.0, sg_bottom + 2.5)]
-    for net, x, via_y, plate_y in plates:
-        draw.via(4, x, via_y, net)
-        draw.box("Metal5", x - 0.5, via_y - 0.5, x + 0.5, via_y + 0.5, net)
-        draw.square("TopVia1", x, via_y, 0.42)
-        draw.box("TopMetal1", x - 0.82, min(plate_y, via_y - 0.82), x + 0.82, max(plate_y, via_y + 0.82), net)
-
-    # take the SG capacitor's bottom plate down to the VSSA track under stage 3
-    below = STAGE2_ROWS[0] - 1
-    x, y_track, y_plate = snap(sg_x + sg_side + 0.3), track_y[below]["VSSA"], snap(sg_y + 0.2)
-    channels[below]["VSSA"].append(x)
-    draw.via(3, x, y_track, "VSSA")
-    draw.box("Metal4", x - WIRE / 2, min(y_plate, y_track) - 0.2, x + WIRE / 2, max(y_plate, y_track) + 0.2, "VSSA")
-    draw.via(4, x, y_plate, "VSSA")
-
-    # draw the tracks from their stubs to their columns, SG's in two pieces beside the stage-2 rows
-    for index, channel in enumerate(channels):
-        for net, xs in channel.items():
-            reach = [x for x, joined, _ in columns.get(net, []) if index in joined]
-            y_track = track_y[index][net]
-            pieces = [xs + reach]
-            if (net, index) == ("SG", STAGE2_ROWS[0] + 1):
-                pieces = [[x for x in xs + reach if x < AXIS], [x for x in xs + reach if x > AXIS]]
-            for piece in pieces:
-                draw.box("Metal3", min(piece) - 0.25, y_track - PAD / 2, max(piece) + 0.25, y_track + PAD / 2, net)
-            for x in reach:
-                draw.via(3, x, y_track, net)
-            if net in PORTS and net not in columns:
-                draw.label("Metal3", min(xs), y_track, net)
-
-    # draw the columns
-    for net, entries in columns.items():
-        for x, joined, extra in entries:
-            ys = [track_y[index][net] for index in joined] + extra
-            draw.box("Metal4", x - WIRE / 2, min(ys) - 0.2, x + WIRE / 2, max(ys) + 0.2, net)
-            if net in PORTS:
-                draw.label("Metal4", x, (min(ys) + max(ys)) / 2, net)
+    # fill notches between shapes of one net
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        for net, shapes in list(draw.nets[layer].items()):
+            closed = gdstk.offset(gdstk.offset(shapes, 0.1, join="miter"), -0.1, join="miter")
+            for polygon in gdstk.boolean(closed, shapes, "not", layer=LAYER[layer][0], datatype=0):
+                strip.cell.add(polygon)
+                draw.nets[layer][net].append(polygon)
 
     # check and write
     print("comparator: checking spacing between nets")
     faults = draw.check()
-    missing = [port for port in PORTS if not any(port in nets for nets in draw.nets.values()) and port not in ("INP", "INM")]
+    missing = [port for port in PORTS if not any(port in nets for nets in draw.nets.values())]
     if missing:
         print(f"comparator: ports without metal: {missing}")
         faults += 1
-    library = gdstk.Library("comparator", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
     gds = OUT / "comparator_core.gds"
-    library.write_gds(str(gds))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"comparator: wrote {gds.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
-
-    # draw the picture for the documentation
+    write(strip.cell, gds, "comparator")
+    write_array(strip, OUT / "comparator_array.gds")
+    (x0, y0), (x1, y1) = strip.cell.bounding_box()
+    print(f"comparator: wrote {gds.relative_to(ROOT)}, pitch {PITCH} um, {strip.top_edge:.1f} um tall "
+          f"(wells {x1 - x0:.2f} um wide), and comparator_array.gds")
     if "--png" in sys.argv:
         png = ROOT / "doc" / "img" / "comparator.png"
-        pcells.image(gds, png, 700, "layout/comparator.py --png")
-        print(f"comparator: wrote {png.relative_to(ROOT)}, {png.stat().st_size // 1024} kB")
+        picture(strip, gds, png)
+        print(f"comparator: wrote {png.relative_to(ROOT)}")
     return 1 if faults else 0
+
+
+def picture(strip, gds, png, height=860):
+    """The whole strip beside three close views of its devices, each with a scale bar and its rows named."""
+    from PIL import Image, ImageDraw, PngImagePlugin
+
+    rows, caps = strip.rows, strip.caps
+    panels = [("output, stages 4 and 3, stage-2 loads", 0.0, rows["stage2_load"][1] + 2.0),
+              ("stage 2 and its switch drive", rows["stage2_load"][1] + 2.0, caps["cap_sg"][0] - 1.0),
+              ("preamp", caps["cap_c"][1] + 1.0, caps["cap_m"][0] - 1.0)]
+    scale = height / max(high - low for _, low, high in panels)
+    top = strip.top_edge
+    boxes = [(-0.3, -2.0, PITCH + 0.3, top + 2.0, 40, height)]
+    boxes += [(-0.3, low, PITCH + 0.3, high, round((PITCH + 0.6) * scale), round((high - low) * scale))
+              for _, low, high in panels]
+    shots = pcells.views(gds, boxes, OUT)
+
+    # lay the views out left to right with room for the names
+    label_width, margin = 190, 30
+    width = 40 + 170 + sum(Image.open(shot).width + label_width for shot in shots[1:])
+    sheet = Image.new("RGB", (width, height + 3 * margin), "white")
+    pen = ImageDraw.Draw(sheet)
+    x = 10
+    sheet.paste(Image.open(shots[0]).convert("RGB"), (x, margin))
+    per_um = height / (top + 4.0)
+
+    def thumb_y(y):
+        return margin + height - (y + 2.0) * per_um
+    for name, low, high in (("input capacitors", caps["cap_m"][0], caps["cap_p"][1]),
+                            ("coupling capacitors", caps["cap_sg"][0], caps["cap_c"][1]),
+                            ("preamp", caps["cap_c"][1], caps["cap_m"][0]), ("stages 2 to 4", 0, caps["cap_sg"][0])):
+        pen.line([(x + 42, thumb_y(high)), (x + 42, thumb_y(low))], fill=(200, 0, 0), width=2)
+        pen.text((x + 48, (thumb_y(high) + thumb_y(low)) / 2 - 6), name, fill=(0, 0, 0))
+    bar = 100 * per_um
+    pen.line([(x + 150, margin + 10), (x + 150, margin + 10 + bar)], fill=(0, 0, 0), width=3)
+    pen.text((x + 104, margin + 4 + bar / 2), "100 um", fill=(0, 0, 0))
+    pen.text((x, 8), f"strip {PITCH} x {top:.0f} um", fill=(0, 0, 0))
+    x += 40 + 170
+    for (title, low, high), shot in zip(panels, shots[1:]):
+        view = Image.open(shot).convert("RGB")
+        sheet.paste(view, (x, margin))
+        pen.text((x, 8), title, fill=(0, 0, 0))
+        last = -100
+        for name, (y0, y1) in sorted(rows.items(), key=lambda item: -item[1][0]):
+            if low <= (y0 + y1) / 2 <= high and not name.endswith("_r"):
+                y = max(margin + (high - (y0 + y1) / 2) * scale - 6, last + 12)
+                pen.text((x + view.width + 6, y), name.replace("_", " "), fill=(0, 0, 0))
+                last = y
+        base = margin + view.height + 14
+        pen.line([(x, base), (x + 10 * scale, base)], fill=(0, 0, 0), width=3)
+        pen.text((x, base + 4), "10 um", fill=(0, 0, 0))
+        x += view.width + label_width
+    stamp = "generated by layout/comparator.py --png (make images) from comparator_core.gds"
+    pen.text((4, sheet.height - 12), stamp, fill=(90, 90, 90))
+    text = PngImagePlugin.PngInfo()
+    text.add_text("Software", "layout/comparator.py --png")
+    sheet.save(png, pnginfo=text)
+
+
+def write_array(strip, gds, count=3):
+    """Strips abutted side by side, for the rules and the netlist across the shared edges; the shared
+    lines are labelled once and each column's input and output with its number."""
+    shapes = gdstk.Cell("comparator_strip")
+    for polygon in strip.cell.copy("flat").flatten().polygons:
+        shapes.add(polygon)
+    array = gdstk.Cell("comparator_array")
+    for index in range(count):
+        array.add(gdstk.Reference(shapes, (index * PITCH, 0)))
+    for label in strip.cell.labels:
+        if label.text in ("INP", "OUT"):
+            for index in range(count):
+                array.add(gdstk.Label(f"{label.text}{index + 1}", (label.origin[0] + index * PITCH, label.origin[1]),
+                                      layer=label.layer, texttype=label.texttype))
+        elif label.text in SHARED_LINES:
+            array.add(gdstk.Label(label.text, label.origin, layer=label.layer, texttype=label.texttype))
+    write(array, gds, "comparator_array")
+
+
+def wells_and_oxide(strip, steps):
+    """N-wells across the strip over each PMOS group and its ties, and thick oxide over the thick devices."""
+    draw = strip.draw
+    oxide = []
+    for index, kind, net, y0, y1 in strip.regions:
+        if kind == "well":
+            low, high = y0 - 0.62, y1 + 0.62
+            for direction in (-1, 1):
+                other = index + direction
+                while 0 <= other < len(steps) and steps[other][0] == "line":
+                    other += direction
+                if 0 <= other < len(steps) and steps[other][0] == "tap" and steps[other][2] == net:
+                    t0, t1 = strip.spans[other]
+                    low, high = min(low, t0 - 0.24), max(high, t1 + 0.24)
+            draw.box("NWell", 0, low, PITCH, high)
+            draw.box("pSD", 0, y0 - 0.4, PITCH, y1 + 0.4)
+            if any(item["pcell"] == "pmosHV" for item in steps[index][2]):
+                oxide.append([y0 - 0.7, y1 + 0.7])
+        elif kind == "hv":
+            oxide.append([y0 - 0.7, y1 + 0.7])
+    merged = []
+    for low, high in sorted(oxide):
+        if merged and low < merged[-1][1] + 1.0:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    for low, high in merged:
+        draw.box("ThickGateOx", 0, low, PITCH, high)
+
+
+def plate_stack(strip, net, x, y, top=5):
+    """Vias from a Metal2 spine up to Metal(top) at one point."""
+    for level in range(2, top):
+        strip.draw.via(level, x, y, net)
+    strip.points[net].append((x, y))
+
+
+def wire_caps(strip):
+    """Bottom plates onto their spines from their margin; top plates through a tab below the capacitor.
+
+    Each top plate is contacted by a few vias at its lower end only, so that no TopMetal1 runs beside
+    the next column's: TopMetal1 is 2 um thick, and a full-length strip would couple the two inputs.
+    """
+    draw = strip.draw
+    for y0, y1, top, bottom in strip.caps.values():
+        if bottom in ("X", "XB"):
+            plate_stack(strip, bottom, SPINES[bottom], y1 + 0.3)
+        elif bottom == "VSSA":
+            # straight down onto VSSA's join in Metal4
+            x = JOINS["VSSA"]
+            draw.square("Via4", x, y0 - 0.3, 0.19)
+            draw.box("Metal4", x - SPINE / 2, y0 - 0.5, x + SPINE / 2, y0 - 0.1, "VSSA")
+        x, y = TABS[top], snap(y0 - 1.31)
+        for row in range(3):
+            draw.square("Vmim", x, y0 + 1.18 + 1.26 * row, 0.42)
+        draw.box("TopMetal1", x - 0.82, y - 0.82, x + 0.82, y0 + 4.33, top)
+        draw.box("Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5, top)
+        draw.square("TopVia1", x, y, 0.42)
+        for level in (4, 3, 2):
+            draw.via(level, x, y, top)
+        spine = SPINES[top]
+        if abs(spine - x) > 0.01:
+            # step in Metal2 over to the net's spine
+            draw.box("Metal2", min(x, spine) - SPINE / 2, y - 0.2, max(x, spine) + SPINE / 2, y + 0.2, top)
+        strip.points[top].append((spine, y))
+
+    # Run both spines under both plates, so that each passes the other's input plate for as long as
+    # its own; GP and GM then carry the same load, and what each couples from the other's input
+    # divides both inputs alike.
+    p1 = strip.caps["cap_p"][1]
+    for net in ("GP", "GM"):
+        strip.points[net].append((SPINES[net], strip.rows["pair"][0] + 0.2))
+        strip.points[net].append((SPINES[net], p1 + 0.3))
+
+    # input plates: INP up to the strip's top edge, INM across the strip into the next columns'
+    top_edge = snap(p1 + 3.0)
+    draw.box("Metal5", MIDDLE - 1.0, p1, MIDDLE + 1.0, top_edge, "INP")
+    draw.label("Metal5", MIDDLE, top_edge - 0.5, "INP")
+    m0, m1 = strip.caps["cap_m"][:2]
+    draw.label("Metal5", 0.3, (m0 + m1) / 2, "INM")
+    strip.top_edge = top_edge
+
+
+def wire_spines(strip):
+    """Metal2 spines through each net's vias, each reaching the nearest line of its net."""
+    draw = strip.draw
+    segments = []
+    for net, points in sorted(strip.points.items()):
+        groups = defaultdict(list)
+        for x, y in points:
+            groups[snap(x)].append(y)
+        rails = strip.lines.get(net, [])
+        for x, ys in groups.items():
+            low, high = min(ys), max(ys)
+            if rails:
+                nearest = min(rails, key=lambda rail: 0 if low <= rail <= high else min(abs(rail - low), abs(rail - high)))
+                low, high = min(low, nearest), max(high, nearest)
+                for y in rails:
+                    if low - 0.01 <= y <= high + 0.01:
+                        via2(draw, x, y, net)
+            if high - low < 0.3:
+                low, high = (low + high) / 2 - 0.15, (low + high) / 2 + 0.15
+            draw.box("Metal2", x - SPINE / 2, low - 0.2, x + SPINE / 2, high + 0.2, net)
+            segments.append((net, x, low - 0.2, high + 0.2))
+
+    # Give AZ_OUT's spine an image beside G2, so that the two stage-2 gates see the same edge; alone it
+    # left 1.3 fF on G2R against 0.03 fF on G2, and 0.1 mV of offset.
+    for net, x, low, high in [segment for segment in segments if segment[0] == "AZ_OUT"]:
+        image = snap(PITCH - x)
+        draw.box("Metal2", image - SPINE / 2, low, image + SPINE / 2, high, net)
+        for y in strip.lines[net]:
+            if low <= y <= high:
+                via2(draw, image, y, net)
+
+    # Join the lines of a net drawn in separate wells in Metal4, along the strip's edges, clear of the
+    # coupling capacitors' plates. VBP's and VDDA's joins cross the preamp as mirror images, so that
+    # GP and GM see the same lines; VSSA's stops under it.
+    pair = strip.rows["pair"][0]
+    for net, x in JOINS.items():
+        ys = [y for y in strip.lines[net] if net != "VSSA" or y < pair]
+        draw.box("Metal4", x - SPINE / 2, min(ys) - 0.2, x + SPINE / 2, max(ys) + 0.2, net)
+        for y in ys:
+            via3(draw, x, y, net)
+
+    # tie each tap to the line drawn over it, in mirrored pairs where no spine passes
+    boxes = [shape.bounding_box() for shapes in draw.nets["Metal2"].values() for shape in shapes]
+    for net, bands in strip.taps.items():
+        for t0, t1 in bands:
+            above = [y for y in strip.lines.get(net, []) if t1 < y < t1 + 2.0]
+            if not above:
+                continue
+            y_line, middle = above[0], (t0 + t1) / 2
+            free = [snap(0.4 + 0.05 * k) for k in range(int((PITCH - 0.8) / 0.05) + 1)]
+            free = [x for x in free if all(b[1][0] < x - 0.5 or b[0][0] > x + 0.5 or b[1][1] < t0 - 0.3
+                                           or b[0][1] > y_line + 0.5 for b in boxes)]
+            chosen = []
+            for x in free:
+                pair_x = sorted({x, snap(PITCH - x)})
+                if (x <= MIDDLE and snap(PITCH - x) in free and (len(pair_x) == 1 or pair_x[1] - pair_x[0] > 1.5)
+                        and all(abs(p - c) > 1.5 for p in pair_x for c in chosen)):
+                    chosen.extend(pair_x)
+            for x in free if not chosen else ():
+                if all(abs(x - c) > 1.5 for c in chosen):
+                    chosen.append(x)
+            if not chosen:
+                # tie the tap to a spine of its own net that crosses it on its way to the line
+                crossing = [sx for n, sx, s0, s1 in segments if n == net and s0 < middle - 0.3 and s1 > y_line]
+                if not crossing:
+                    raise SystemExit(f"comparator: the {net} tap at {t0:.2f} um has no free place for its ties")
+                for x in crossing[:2]:
+                    via1(draw, x, middle, net)
+                continue
+            for x in chosen[:4]:
+                via1(draw, x, middle, net)
+                draw.box("Metal2", x - SPINE / 2, middle - 0.2, x + SPINE / 2, y_line + 0.2, net)
+                via2(draw, x, y_line, net)
+
+    # label the ports
+    for net in PORTS:
+        if net in ("INP", "INM"):
+            continue
+        if strip.lines.get(net):
+            draw.label("Metal3", 0.3, strip.lines[net][0], net)
+        else:
+            found = [(x, y0, y1) for n, x, y0, y1 in segments if n == net]
+            if found:
+                x, y0, y1 = found[0]
+                draw.label("Metal2", x, (y0 + y1) / 2, net)
 
 
 if __name__ == "__main__":

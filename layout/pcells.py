@@ -33,6 +33,21 @@ view.save_image(os.environ["IMAGE_PNG"], size, size)
 """
 
 
+VIEWS_SCRIPT = """
+import json, os, pya
+view = pya.LayoutView()
+view.load_layout(os.environ["IMAGE_GDS"])
+view.load_layer_props(os.environ["IMAGE_LYP"])
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+for x0, y0, x1, y1, width, height, png in json.loads(os.environ["IMAGE_VIEWS"]):
+    view.zoom_box(pya.DBox(x0, y0, x1, y1))
+    view.save_image(png, width, height)
+"""
+
+
 def klayout(script_text, script, **variables):
     script.write_text(script_text)
     environment = dict(os.environ, KLAYOUT_PATH=str(KIT), **variables)
@@ -56,3 +71,11 @@ def image(gds, png, size, generator):
     text = PngImagePlugin.PngInfo()
     text.add_text("Software", generator)
     picture.save(png, pnginfo=text)
+
+
+def views(gds, boxes, folder):
+    """Pictures of boxes of a GDS, each [x0, y0, x1, y1, width, height] in um and pixels; returns the PNG paths."""
+    pngs = [str(folder / f"view{index}.png") for index in range(len(boxes))]
+    klayout(VIEWS_SCRIPT, folder / "views.py", IMAGE_GDS=str(gds), IMAGE_LYP=str(KIT / "tech" / "sg13g2.lyp"),
+            IMAGE_VIEWS=json.dumps([list(box) + [png] for box, png in zip(boxes, pngs)]))
+    return pngs

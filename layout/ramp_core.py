@@ -8,20 +8,15 @@ from pathlib import Path
 import gdstk
 
 import pcells
+from draw import CUT, LAYER, TEXT, box, contacts, write
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "layout"
-
-ACTIV, POLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
-TEXT = {3: (30, 25), 4: (50, 25)}
 
 GAP = 1.0
 PITCH = 0.6
 TRACK = 0.3
 STUB = 0.2
-CUT = 0.19
 
 def parse_si(text):
     scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
@@ -44,24 +39,9 @@ def read_schematic(name):
     return ports, devices
 
 
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
 def cut(cell, level, x, y):
     half = CUT / 2
-    box(cell, VIA[level], x - half, y - half, x + half, y + half)
-
-
-def contacts(cell, x0, y0, x1, y1):
-    columns = max(1, int((x1 - x0 - 0.16) / 0.36) + 1)
-    rows = max(1, int((y1 - y0 - 0.16) / 0.36) + 1)
-    left = (x0 + x1) / 2 - (columns - 1) * 0.18 - 0.08
-    bottom = (y0 + y1) / 2 - (rows - 1) * 0.18 - 0.08
-    for column in range(columns):
-        for row in range(rows):
-            x, y = left + 0.36 * column, bottom + 0.36 * row
-            box(cell, CONT, x, y, x + 0.16, y + 0.16)
+    box(cell, f"Via{level}", x - half, y - half, x + half, y + half)
 
 
 class Item:
@@ -74,8 +54,8 @@ class Item:
 
 def device_item(library, spec, net, flip=False, down=()):
     cell = library[spec["cell"]]
-    strips = sorted(cell.get_polygons(layer=METAL[1][0], datatype=0), key=lambda p: p.bounding_box()[0][0])
-    gates = sorted(cell.get_polygons(layer=POLY[0], datatype=0), key=lambda p: p.bounding_box()[0][0])
+    strips = sorted(cell.get_polygons(layer=LAYER["Metal1"][0], datatype=0), key=lambda p: p.bounding_box()[0][0])
+    gates = sorted(cell.get_polygons(layer=LAYER["GatPoly"][0], datatype=0), key=lambda p: p.bounding_box()[0][0])
     w = spec["w"] / spec["ng"]
     terminals = []
     for index, strip in enumerate(strips):
@@ -98,28 +78,28 @@ def tap_item(height, net, up=True):
 
 def draw_item(top, item, x, y, well):
     if item.cell is None:
-        box(top, ACTIV, x, y, x + item.width, y + item.height)
+        box(top, "Activ", x, y, x + item.width, y + item.height)
         contacts(top, x + 0.07, y + 0.07, x + item.width - 0.07, y + item.height - 0.07)
-        box(top, METAL[1], x + 0.05, y + 0.05, x + item.width - 0.05, y + item.height - 0.05)
+        box(top, "Metal1", x + 0.05, y + 0.05, x + item.width - 0.05, y + item.height - 0.05)
         if well == "n":
-            box(top, PSD, x - 0.18, y - 0.18, x + item.width + 0.18, y + item.height + 0.18)
+            box(top, "pSD", x - 0.18, y - 0.18, x + item.width + 0.18, y + item.height + 0.18)
     else:
         top.add(gdstk.Reference(item.cell, (x, y)))
 
         # gate strap above the fingers
         x0, x1 = item.gates[0][0][0], item.gates[-1][1][0]
         w = item.w
-        box(top, POLY, x + x0, y + w + 0.1, x + x1, y + w + 0.5)
+        box(top, "GatPoly", x + x0, y + w + 0.1, x + x1, y + w + 0.5)
         for (g0, _), (g1, _) in item.gates:
             middle = x + (g0 + g1) / 2
-            box(top, CONT, middle - 0.08, y + w + 0.25, middle + 0.08, y + w + 0.41)
-        box(top, METAL[1], x + x0, y + w + 0.2, x + x1, y + w + 0.46)
+            box(top, "Cont", middle - 0.08, y + w + 0.25, middle + 0.08, y + w + 0.41)
+        box(top, "Metal1", x + x0, y + w + 0.2, x + x1, y + w + 0.46)
 
     # landing pads for the stubs
     # source and drain pads reach downwards, clear of the gate strap, to meet the Metal1 area rule on narrow devices
     for index, (tx, ty, _, _) in enumerate(item.terminals):
         strip = item.cell is not None and index < len(item.terminals) - 1
-        box(top, METAL[1], x + tx - 0.105, y + ty + 0.145 - (0.48 if strip else 0.29), x + tx + 0.105, y + ty + 0.145)
+        box(top, "Metal1", x + tx - 0.105, y + ty + 0.145 - (0.48 if strip else 0.29), x + tx + 0.105, y + ty + 0.145)
         cut(top, 1, x + tx, y + ty)
 
 
@@ -213,7 +193,7 @@ def build(name, rows, first=(), quiet=(), last=()):
             ty += row_y[row]
             track = channel_y[channel] + PITCH * track_of[net]
             low, high = sorted((ty, track))
-            box(top, METAL[2], x - STUB / 2, low - 0.145, x + STUB / 2, high + 0.145)
+            box(top, "Metal2", x - STUB / 2, low - 0.145, x + STUB / 2, high + 0.145)
             cut(top, 2, x, track)
 
     # tracks, spines and their cuts
@@ -221,35 +201,35 @@ def build(name, rows, first=(), quiet=(), last=()):
     for channel, (track_of, _, span) in tracks.items():
         for net, (low, high) in span.items():
             ty = channel_y[channel] + PITCH * track_of[net]
-            box(top, METAL[3], low - 0.15, ty - TRACK / 2, high + 0.15, ty + TRACK / 2)
+            box(top, "Metal3", low - 0.15, ty - TRACK / 2, high + 0.15, ty + TRACK / 2)
             spans.setdefault(net, []).append((ty, low, high))
             if net in spine_x:
                 cut(top, 3, spine_x[net], ty)
     for net, x in spine_x.items():
         ys = [ty for ty, _, _ in spans[net]]
-        box(top, METAL[4], x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
+        box(top, "Metal4", x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
 
     # wells and thick oxide
     tops = [row_y[index] + max(item.height for item in items) for index, (_, items) in enumerate(rows)]
     for run in runs(rows, "p"):
         width = max(rows[index][1][-1].x + rows[index][1][-1].width for index in run)
-        box(top, NWELL, -0.7, row_y[run[0]] - 0.7, width + 0.7, tops[run[-1]] + 0.7)
-    box(top, TGO, -0.9, row_y[0] - 0.9, right + 0.9, tops[-1] + 0.9)
+        box(top, "NWell", -0.7, row_y[run[0]] - 0.7, width + 0.7, tops[run[-1]] + 0.7)
+    box(top, "ThickGateOx", -0.9, row_y[0] - 0.9, right + 0.9, tops[-1] + 0.9)
 
     # port labels on the spine, else on the track
     for port in ports:
         if port in spine_x:
             ty = spans[port][0][0]
-            top.add(gdstk.Label(port, (spine_x[port], ty), layer=TEXT[4][0], texttype=TEXT[4][1]))
+            layer, texttype = TEXT["Metal4"]
+            top.add(gdstk.Label(port, (spine_x[port], ty), layer=layer, texttype=texttype))
         elif port in spans:
             ty, low, _ = spans[port][0]
-            top.add(gdstk.Label(port, (low, ty), layer=TEXT[3][0], texttype=TEXT[3][1]))
+            layer, texttype = TEXT["Metal3"]
+            top.add(gdstk.Label(port, (low, ty), layer=layer, texttype=texttype))
         else:
             sys.exit(f"{name}: port {port} is not drawn")
 
-    out = gdstk.Library(name, unit=1e-6, precision=5e-9)
-    out.add(top, *top.dependencies(True))
-    out.write_gds(OUT / f"{name}.gds")
+    write(top, OUT / f"{name}.gds", name)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"{name}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(spine_x)} spines, "
           f"{sum(t[1] for t in tracks.values())} tracks")

@@ -143,16 +143,35 @@ centroid at the array centre (B2 on the corners, B3 on the edges, B1 and B0 with
 diagonals). Their cascodes and steering switches lie in two rows beside the array, so each switch source sits straight
 above its cascode drain. OUT has its own Metal3 track between full-width supply tracks, because a bit line that couples
 more onto OUT than its complement leaves charge on the integrator at every code change. The OTA's input pair and mirrors
-are interdigitated. The comparator's two 2 pF input capacitors lie side by side above the core. Its preamp, both
-stage-2 halves, the input capacitors and the coupling capacitors are drawn as mirror images about one axis, so GP and GM
-extract to 25.985 fF each and G2 and G2R to 5.735 and 5.746 fF (layout/wiring.py in `make layout`); X and XB differ by
-40 fF, because every mirror gate sits on XB. The input pair is interdigitated.
+are interdigitated.
+
+The comparator is drawn as a column strip 5.8 um wide and 929.3 um tall (5,390 um2), so that one comparator fits each
+pair of 2.9 um pixel columns with odd columns on one side of the array and even on the other; strips abut on both sides,
+and the lines that every column shares (the ramp, VBP, VCM, AZ_IN, AZ_OUT and the supplies) run across the strip and
+join the neighbours'. Its devices are turned so that their fingers run across the strip, its capacitors are stacked
+along it, the input pair (twenty fingers in the pattern AABBBBAAAABBBBAAAABB) and its mirror load are interdigitated
+with dummies, and VSSA tap bands separate the thin-oxide output stage from the preamp. The gates are the input
+capacitors' top plates, so the pixel line and the ramp, on the bottom plates, take the coupling to the next column,
+and GP and GM carry 68.4 and 68.2 fF of wiring (`make layout` prints both). signoff/comparator.toml checks the strip
+alone and three strips abutted (comparator_array) with the kit's DRC deck and LVS.
+
+Each line's load a column comes from one strip extracted between two half neighbours (`layout/line_loads.py` in
+`make layout`, which writes the figures into build/layout/line_loads.spice for column_load). From the extracted layout,
+in the `make layout` of the commit that the tables above name:
+
+| Line | Wiring a column (fF) | Main part |
+|---|---|---|
+| INM (ramp) | 30.6 | 20.3 to ground; 5.8 of it couples to the column's own GM, in parallel with the input capacitor |
+| VBP | 66.3 | 47.8 to VDDA, mostly between VBP's and the neighbour's VDDA joins along the shared edge |
+| AZ_IN | 2.8 | 1.2 to VCM |
+| AZ_OUT | 6.8 | 4.1 to the neighbours' stage-2 gate drive |
+| VCM | 2.4 | 1.2 to AZ_IN |
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) | Configuration |
 |---|---|---|---|---|
 | ramp_dac | 168.1 x 228.6 | 38,426 | 2,668 | signoff/ramp_core.toml |
 | ramp_ota | 61.4 x 41.7 | 2,562 | 239 | signoff/ramp_core.toml |
-| comparator_core | 77.4 x 107.1 | 8,291 | 270 | signoff/comparator.toml |
+| comparator_core | 5.8 x 929.3 | 5,390 | 363 | signoff/comparator.toml |
 
 Each drawn block has a configuration of kind analog, which runs the kit's KLayout DRC deck, LVS and capacitance
 extraction, and holds one row of the block on its extracted netlist. No locked limits exist for these two configurations,

@@ -281,6 +281,66 @@ wiring and the az_out edge. The benches were rewritten first and the comparator 
   (`signoff sim signoff/comparator.toml comparator_delay`). A tap above row 2 took 0.3 fF off D3 but put 1.8 fF onto
   D2 and was reverted.
 
+### Comparator strip
+
+The comparator is redrawn as a column strip 5.8 um wide (layout/comparator.py, with the layer table and drawing helpers
+that ramp_core.py shares in layout/draw.py). Every device is turned a quarter so that its fingers run across the strip,
+and one device, or a pair of mirror-image twins, fills a row; nets run along the strip in Metal2, the shared lines across
+it in Metal3, and the lines of one net drawn in separate wells are joined in Metal4 along the strip's edges. The
+figures below come from `make layout` (`layout/wiring.py`, `layout/line_loads.py`) and, where a delay is given, from
+ngspice on the comparator_delay deck of signoff/comparator.toml with the extracted core of that layout (scratch runs
+outside signoff, ss_cold at 85 C unless said otherwise).
+
+- The first strip kept the input capacitors' top plates on the pixel line and the ramp. Extracting one strip between
+  two half neighbours showed each 2 pF bottom plate (GP, GM) coupled 52 fF to the next column's, 0.3 um away over
+  307 um, which would carry about 2.5 % of a neighbour's pixel into the column. VSSA shields in Metal5 along both edges
+  stopped it but gave GP and GM 238 fF of wiring each; the ramp's start load for 59 columns rose from about 3.3 to
+  14.0 pF (ramp_load at tt), the ramp bench's lag left its 80 ns delay scan, and comparator_delay took 20.3 ns. The
+  gates are now the top plates, reached by three vias at the lower end of each MIM, so that no TopMetal1 runs beside
+  the next column's, and the pixel line and the ramp are the bottom plates, which take the coupling to the neighbour
+  and to the substrate. GP and GM carry 68.4 and 68.2 fF, and the ramp's bottom plate runs across the strip into the
+  next columns' as one Metal5 line.
+- With GP's spine running under the ramp's plate and GM's stopping at its own, GP carried 1.9 fF more than GM. Both
+  spines now run under both plates, so each passes the other's input for as long as its own, and the joins that
+  cross the preamp are mirror images (VBP on one edge, VDDA on the other); the taps' ties are taken in mirrored
+  pairs, and the pair's two dummies tie on opposite sides. GP and GM differ by 0.17 fF, over the 0.1 fF aimed for; the
+  rest comes from the two plates' surroundings, the top plate's tab of cap_p facing the ramp's plate and that of cap_m
+  facing the preamp.
+- The coupling capacitors' bottom plates are X and XB, 2.5 um wide so that each keeps 2.1 um from the next column's; a
+  neighbour's trip swings its X by about 1 V.
+- The twins' right halves first reached the left halves' spines, because the mirror image kept the left half's via
+  positions; their vias are now mirrored too. The edge vias of two abutted strips were 0.21 um apart (V3.b, V4.b,
+  M4.b in the three-strip array that signoff/comparator.toml checks) and moved in.
+- comparator_delay at the true overdrive missed the specification's 15 ns at ss_cold and 85 C. Removing the wiring of
+  one net at a time from the extracted core showed where: X 4.5 ns (24 fF, about 0.18 ns a femtofarad), G2 2.2 ns
+  (12.6 fF), D3 1.9 ns (1.6 fF, 1.1 ns a femtofarad), D2 1.4 ns; G2R, XB and GP/GM cost little. The attempts:
+
+| Layout | ss_cold, 85 C (ns) | tt, 27 C (ns) |
+|---|---|---|
+| Input plates shielded at the edges | 20.3 | |
+| Gates on the top plates, no shields (`signoff run signoff/comparator.toml`) | 18.7 | 15.1 |
+| Preamp tail above the pair, stage 3's pair at the bottom of its well next to its NMOS | 16.8 | 13.4 |
+| X and XB 1.4 um apart, the mirror's VSSA between them, no tap between stages 3 and 4 | 16.1 | 12.9 |
+| D2 clear of the stage-2 loads' VDDA, joins at the edges | 15.46 | 12.37 |
+| D3 the pair's first strip and stage 4's input above stage 3's NMOS | 14.67 | 11.75 |
+| MB moved off stage 4's input (below) | 15.20 | |
+| D3 0.57 um from MB, AZ_OUT's image beside G2 (kept) | 14.64 | |
+
+  Moving the gate drive of the stage-2 switches into stage 3's well, which would shorten G2 by about 12 um, crossed D2
+  and D2R with its vias and was not kept. The project's own 12 ns target stays missed (signoff/pending).
+- The first strip's mirror took its X side as four 1.4u fingers, as wide as the XB side, beside the 0.35u X diode, so
+  the mirror alone sank the pair's current and the diode carried none: the static offset moved from -0.1 to -1.2 mV
+  between dv 0.05 and 0.95 V and the noise read 168 to 280 uV (`signoff sim signoff/maarc.toml comparator_offset` and
+  `comparator_noise`, extracted). The XB side now has a 0.35u diode of its own, the X diode's mirror image, so the two
+  sides match and the X diode takes 1/17 of the current.
+- With stage 4's input above stage 3's NMOS, MB crossed D4's strip and they coupled 1.07 fF; the comparison noise
+  doubled (199 uV at tt), and removing the stage-3 or the stage-4 wiring alone from the netlist brought it back to
+  92 to 95 uV. MB now runs 0.6 um to the side of stage 4's input (0.29 fF), and the noise reads 94.7, 88.9 and 102.9 uV at
+  tt, ss_cold and ff_hot.
+- AZ_OUT's spine ran beside G2R only, 1.3 fF against 0.03 fF on G2, and the stage-2 halves kept different pedestals:
+  the static offset was -0.09 to -0.14 mV at every corner. Without those two capacitors it read -0.012 mV. An image of
+  AZ_OUT's spine now runs beside G2 (2.61 and 2.63 fF), and the offset reads -0.045 to -0.013 mV.
+
 ### Model and logic
 
 - The model's first linear-mode run (`signoff sim signoff/maarc.toml model --corner tt`, 08:27 UTC) gave a DNL of
