@@ -5,9 +5,11 @@
 * that a bench draws on their own.
 .subckt column_load VDDA VDDD VSSA PIX RAMP VCM VBP AZ_IN AZ_OUT n=59
 
-* input capacitors, n x 2 pF
-xcp GP PIX cap_cmim w=4.3u l=306.8u m={n}
-xcm GM RAMP cap_cmim w=4.3u l=306.8u m={n}
+* input capacitors, n x 2 pF, area scaled by n
+* An m of n would put n of the kit's 55 mOhm plate resistors in parallel, and the operating point
+* then fails; with both sides scaled the lost perimeter is 1.3 pF of 118 pF at n = 59.
+xcp GP PIX cap_cmim w={4.3u*sqrt(n)} l={306.8u*sqrt(n)}
+xcm GM RAMP cap_cmim w={4.3u*sqrt(n)} l={306.8u*sqrt(n)}
 
 * input reset to VCM, n x 0.6u/0.45u
 xsp GP AZ_IN VCM VSSA sg13_hv_nmos w={0.6u*n} l=0.45u ng={n}
@@ -26,8 +28,8 @@ xm4 X XB VSSA VSSA sg13_hv_nmos w={5.6u*n} l=3u ng={4*n}
 xm5 X X VSSA VSSA sg13_hv_nmos w={0.35u*n} l=3u ng={n}
 
 * coupling capacitors, n x 0.2 pF each
-xcc G2 X cap_cmim w=2.5u l=52.2u m={n}
-xccr G2R XB cap_cmim w=2.5u l=52.2u m={n}
+xcc G2 X cap_cmim w={2.5u*sqrt(n)} l={52.2u*sqrt(n)}
+xccr G2R XB cap_cmim w={2.5u*sqrt(n)} l={52.2u*sqrt(n)}
 
 * stage 2 halves, n x (1.2u/2u load, 1.4u/0.45u, 0.35u/1u diode) each
 xm2p D2 VBP VDDA VDDA sg13_hv_pmos w={1.2u*n} l=2u ng={n}
@@ -44,7 +46,7 @@ xmazn AZOB AZ_OUT VSSA VSSA sg13_hv_nmos w={0.3u*n} l=0.45u ng={n}
 xmazp AZOB AZ_OUT VDDA VDDA sg13_hv_pmos w={0.6u*n} l=0.45u ng={n}
 xmsgn SG AZOB VSSA VSSA sg13_hv_nmos w={0.3u*n} l=20u ng={n}
 xmsgp SG AZOB VDDA VDDA sg13_hv_pmos w={0.6u*n} l=0.45u ng={n}
-xcsg SG VSSA cap_cmim w=4.3u l=8.36u m={n}
+xcsg SG VSSA cap_cmim w={4.3u*sqrt(n)} l={8.36u*sqrt(n)}
 
 * stage 3, n x (4u/2u tail, 2u/0.45u pair, 0.75u/0.5u mirror)
 xm3t T3 VBP VDDA VDDA sg13_hv_pmos w={4u*n} l=2u ng={2*n}

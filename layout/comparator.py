@@ -289,24 +289,15 @@ class Strip:
 
 
 def via1(draw, x, y, net):
-    """Via1 whose Metal2 landing is no wider than a spine."""
-    draw.square("Via1", x, y, 0.19)
-    draw.square("Metal1", x, y, 0.3, net)
-    draw.box("Metal2", x - SPINE / 2, y - 0.15, x + SPINE / 2, y + 0.15, net)
+    draw.spine_via(1, x, y, net, SPINE)
 
 
 def via2(draw, x, y, net):
-    """Via2 whose Metal2 landing is no wider than a spine."""
-    draw.square("Via2", x, y, 0.19)
-    draw.box("Metal2", x - SPINE / 2, y - 0.2, x + SPINE / 2, y + 0.2, net)
-    draw.square("Metal3", x, y, 0.4, net)
+    draw.spine_via(2, x, y, net, SPINE)
 
 
 def via3(draw, x, y, net):
-    """Via3 whose Metal4 landing is no wider than a spine."""
-    draw.square("Via3", x, y, 0.19)
-    draw.square("Metal3", x, y, 0.4, net)
-    draw.box("Metal4", x - SPINE / 2, y - 0.2, x + SPINE / 2, y + 0.2, net)
+    draw.spine_via(3, x, y, net, SPINE)
 
 
 def cell_name(item):

@@ -38,6 +38,12 @@ def box(cell, layer, x0, y0, x1, y1):
     return shape
 
 
+def cut(cell, level, x, y):
+    """One Via(level) cut centred on a point."""
+    half = CUT / 2
+    box(cell, f"Via{level}", x - half, y - half, x + half, y + half)
+
+
 def contacts(cell, x0, y0, x1, y1):
     """As many contacts as fit at 0.36 um pitch, centred in a box."""
     columns = max(1, int((x1 - x0 - 0.16) / 0.36) + 1)
@@ -77,6 +83,19 @@ class Drawing:
         self.square(f"Via{level}", x, y, CUT)
         self.square(f"Metal{level}", x, y, lower or (WIRE if level == 1 else PAD), net)
         self.square(f"Metal{level + 1}", x, y, upper or PAD, net)
+
+    def spine_via(self, level, x, y, net, width):
+        """Via from Metal(level) up one layer, landing on a vertical wire of the given width.
+
+        Metal2 and Metal4 carry the vertical wires, so their landing is no wider than the wire; a
+        landing on the other layers is a square.
+        """
+        cut(self.cell, level, x, y)
+        for layer, size in ((f"Metal{level}", 0.3 if level == 1 else PAD), (f"Metal{level + 1}", PAD)):
+            if layer in ("Metal2", "Metal4"):
+                self.box(layer, x - width / 2, y - size / 2, x + width / 2, y + size / 2, net)
+            else:
+                self.square(layer, x, y, size, net)
 
     def stack(self, low, high, x, y, net):
         """Vias from Metal(low) up to Metal(high) at one point."""

@@ -19,21 +19,7 @@ for name, pcell, params in json.loads(os.environ["PCELL_DEVICES"]):
 layout.write(os.environ["PCELL_GDS"])
 """
 
-IMAGE_SCRIPT = """
-import os, pya
-view = pya.LayoutView()
-view.load_layout(os.environ["IMAGE_GDS"])
-view.load_layer_props(os.environ["IMAGE_LYP"])
-view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.zoom_fit()
-size = int(os.environ["IMAGE_SIZE"])
-view.save_image(os.environ["IMAGE_PNG"], size, size)
-"""
-
-
-VIEWS_SCRIPT = """
+VIEW_SETUP = """
 import json, os, pya
 view = pya.LayoutView()
 view.load_layout(os.environ["IMAGE_GDS"])
@@ -41,6 +27,15 @@ view.load_layer_props(os.environ["IMAGE_LYP"])
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
+"""
+
+IMAGE_SCRIPT = VIEW_SETUP + """
+view.zoom_fit()
+size = int(os.environ["IMAGE_SIZE"])
+view.save_image(os.environ["IMAGE_PNG"], size, size)
+"""
+
+VIEWS_SCRIPT = VIEW_SETUP + """
 view.set_config("text-visible", "false")
 for x0, y0, x1, y1, width, height, png in json.loads(os.environ["IMAGE_VIEWS"]):
     view.zoom_box(pya.DBox(x0, y0, x1, y1))

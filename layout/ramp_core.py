@@ -8,7 +8,7 @@ from pathlib import Path
 import gdstk
 
 import pcells
-from draw import CUT, LAYER, TEXT, box, contacts, write
+from draw import LAYER, TEXT, box, contacts, cut, write
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "layout"
@@ -37,11 +37,6 @@ def read_schematic(name):
                              "w": parse_si(values["w"]), "l": parse_si(values["l"]),
                              "ng": int(values.get("ng", 1))}
     return ports, devices
-
-
-def cut(cell, level, x, y):
-    half = CUT / 2
-    box(cell, f"Via{level}", x - half, y - half, x + half, y + half)
 
 
 class Item:

@@ -26,7 +26,7 @@ The table below gives every row of the specification at each corner, from `signo
 drawn blocks alone, on signoff/ramp_core.toml and signoff/comparator.toml, as `.ci/run` runs them from a clean clone.
 ramp_dac, ramp_ota and comparator_core are simulated from their extracted layouts (capacitance only, with Magic's parallel
 fingers merged by layout/merge_fingers.py), and bias_gen, level_up, column_load and the kit cells from their schematics,
-with junction areas and estimated wire loads. The model's rows come from the real-number model, whose parameters the model
+with junction areas; column_load carries each line's wiring a column from the extracted strip (Layout, below). The model's rows come from the real-number model, whose parameters the model
 bench takes from block simulations of the same netlists at the same corner. The logic rows come from Icarus and from the
 stock OpenROAD flow, which time their own corners, so they are judged once. The corners are tt (3.3 V, 27 C), ss_cold
 (2.97 V, -20 C, passives wcs) and ff_hot (3.63 V, 85 C, passives bcs), with VDDD at 1.2, 1.08 and 1.32 V. The sign-off
@@ -162,15 +162,15 @@ in the `make layout` of the commit that the tables above name:
 | Line | Wiring a column (fF) | Main part |
 |---|---|---|
 | INM (ramp) | 30.6 | 20.3 to ground; 5.8 of it couples to the column's own GM, in parallel with the input capacitor |
-| VBP | 66.3 | 47.8 to VDDA, mostly between VBP's and the neighbour's VDDA joins along the shared edge |
+| VBP | 66.4 | 47.7 to VDDA, mostly between VBP's and the neighbour's VDDA joins along the shared edge |
 | AZ_IN | 2.8 | 1.2 to VCM |
-| AZ_OUT | 6.8 | 4.1 to the neighbours' stage-2 gate drive |
+| AZ_OUT | 11.4 | 2.6 to the stage-2 gates G2 and G2R, alike, and 5.5 to the next columns' nets |
 | VCM | 2.4 | 1.2 to AZ_IN |
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) | Configuration |
 |---|---|---|---|---|
 | ramp_dac | 168.1 x 228.6 | 38,426 | 2,668 | signoff/ramp_core.toml |
-| ramp_ota | 61.4 x 41.7 | 2,562 | 239 | signoff/ramp_core.toml |
+| ramp_ota | 61.5 x 41.7 | 2,562 | 239 | signoff/ramp_core.toml |
 | comparator_core | 5.8 x 929.3 | 5,390 | 363 | signoff/comparator.toml |
 
 Each drawn block has a configuration of kind analog, which runs the kit's KLayout DRC deck, LVS and capacitance

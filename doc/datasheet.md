@@ -173,7 +173,7 @@ release of stage 2, from the comparator noise bench's .noise runs on the extract
 | Cell | Drawn by | Size (um) | Area (um2) |
 |---|---|---|---|
 | ramp_dac | layout/ramp_core.py | 168.1 x 228.6 | 38,426 |
-| ramp_ota | layout/ramp_core.py | 61.4 x 41.7 | 2,562 |
+| ramp_ota | layout/ramp_core.py | 61.5 x 41.7 | 2,562 |
 | comparator_core | layout/comparator.py | 5.8 x 929.3 (pitch x height) | 5,390 |
 
 The 16 DAC unit sources sit in a 4 x 4 common-centroid array inside a ring of dummies, with their cascodes and switches
@@ -184,7 +184,7 @@ the strip with the gates on their top plates, and GP and GM carry 68.4 and 68.2 
 passes the kit's KLayout DRC deck and LVS in its own sign-off configuration, the comparator also as three strips abutted.
 Each column loads the shared lines with the wiring below, from one strip extracted between two half neighbours
 (`layout/line_loads.py` in `make layout`, extracted layout): the ramp 30.6 fF (5.8 fF of it to the column's own GM),
-VBP 66.3 fF, AZ_IN 2.8 fF, AZ_OUT 6.8 fF and VCM 2.4 fF.
+VBP 66.4 fF, AZ_IN 2.8 fF, AZ_OUT 11.4 fF and VCM 2.4 fF.
 
 ![ramp_dac](img/ramp_dac.png)
 ![ramp_ota](img/ramp_ota.png)
