@@ -337,6 +337,10 @@ outside signoff, ss_cold at 85 C unless said otherwise).
   doubled (199 uV at tt), and removing the stage-3 or the stage-4 wiring alone from the netlist brought it back to
   92 to 95 uV. MB now runs 0.6 um to the side of stage 4's input (0.29 fF), and the noise reads 94.7, 88.9 and 102.9 uV at
   tt, ss_cold and ff_hot.
+- column_load first scaled its capacitors with m = n. That put n copies of the kit's 55 mOhm plate resistor in parallel,
+  and the operating point failed in every bench with column_load (integrator_loop, ramp, model, the channel at tt and
+  ff_hot) in the `.ci/run` of commit 2e6f5c6. Its capacitors are scaled by area again, which loses 1.3 pF of perimeter
+  capacitance of 118 pF at n = 59.
 - AZ_OUT's spine ran beside G2R only, 1.3 fF against 0.03 fF on G2, and the stage-2 halves kept different pedestals:
   the static offset was -0.09 to -0.14 mV at every corner. Without those two capacitors it read -0.012 mV. An image of
   AZ_OUT's spine now runs beside G2 (2.61 and 2.63 fF), and the offset reads -0.045 to -0.013 mV.
