@@ -35,20 +35,20 @@ judges power and comparator_offset at tt only. doc/datasheet.md gives the same r
 <!-- corners begin -->
 | Row | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| channel_typical | at most 1 steps | comparator_core, ramp_dac, ramp_ota extracted, the rest schematic | 0.701 steps | not judged | not judged |
-| channel_corners | at most 2 steps | comparator_core, ramp_dac, ramp_ota extracted, the rest schematic | 0.701 steps | 0.619 steps | 0.837 steps |
+| channel_typical | at most 1 steps | comparator_core, ramp_dac, ramp_ota extracted, the rest schematic | 0.877 steps | not judged | not judged |
+| channel_corners | at most 2 steps | comparator_core, ramp_dac, ramp_ota extracted, the rest schematic | 0.877 steps | 0.894 steps | 0.913 steps |
 | ramp_power | at most 2 mW | comparator_core, ramp_dac, ramp_ota extracted, the rest schematic | 0.460 mW | not judged | not judged |
-| column_power | at most 200 uW | comparator_core, ramp_dac, ramp_ota extracted, the rest schematic | 167 uW | not judged | not judged |
-| ramp_error | at most 1 mV | comparator_core, ramp_dac, ramp_ota extracted, the rest schematic | 0.246 mV | 0.231 mV | 0.260 mV |
-| ramp_error_mismatch | at most 1 mV | comparator_core, ramp_dac, ramp_ota extracted, the rest schematic | 0.184 to 0.412 mV | not judged | not judged |
-| integrator_phase_margin | at least 60 deg | comparator_core, ramp_dac, ramp_ota extracted, the rest schematic | 77.8 (az=0), 94.5 (az=1) deg | 78.5 (az=0), 94.9 (az=1) deg | 77.0 (az=0), 94.2 (az=1) deg |
-| comparator_offset | at most 1 mV | comparator_core extracted, the rest schematic | 0.169 (dv=0.05), 0.459 (dv=0.95) mV | not judged | not judged |
-| comparator_noise | at most 120 uV | comparator_core extracted, the rest schematic | 96.8 uV | 91.2 uV | 105 uV |
-| comparator_delay | at most 15 ns | comparator_core extracted, the rest schematic | 8.68 (temp=-20), 9.41 (temp=27), 10.5 (temp=85) ns | 9.63 (temp=-20), 10.6 (temp=27), 11.8 (temp=85) ns | 7.81 (temp=-20), 8.50 (temp=27), 9.53 (temp=85) ns |
-| comparator_az_phase_margin | at least 60 deg | comparator_core extracted, the rest schematic | 106 deg | 106 deg | 107 deg |
-| model_added_noise | at most 0.5 dB | model, from block runs with comparator_core, ramp_dac, ramp_ota extracted | 0.078 dB | 0.067 dB | 0.082 dB |
-| model_ramp_agreement | at most 1 mV | model, from block runs with comparator_core, ramp_dac, ramp_ota extracted | 0.227 mV | 0.178 mV | 0.329 mV |
-| model_linear_dnl | at most 0.5 LSB | model, from block runs with comparator_core, ramp_dac, ramp_ota extracted | 0.120 LSB | 0.130 LSB | 0.117 LSB |
+| column_power | at most 200 uW | comparator_core, ramp_dac, ramp_ota extracted, the rest schematic | 165 uW | not judged | not judged |
+| ramp_error | at most 1 mV | comparator_core, ramp_dac, ramp_ota extracted, the rest schematic | 0.174 mV | 0.193 mV | 0.174 mV |
+| ramp_error_mismatch | at most 1 mV | comparator_core, ramp_dac, ramp_ota extracted, the rest schematic | 0.158 to 0.339 mV | not judged | not judged |
+| integrator_phase_margin | at least 60 deg | comparator_core, ramp_dac, ramp_ota extracted, the rest schematic | 84.0 (az=0), 94.1 (az=1) deg | 84.4 (az=0), 94.5 (az=1) deg | 83.4 (az=0), 93.8 (az=1) deg |
+| comparator_offset | at most 1 mV | comparator_core extracted, the rest schematic | 0.194 (dv=0.05), 0.535 (dv=0.95) mV | not judged | not judged |
+| comparator_noise | at most 120 uV | comparator_core extracted, the rest schematic | 94.7 uV | 88.9 uV | 103 uV |
+| comparator_delay | at most 15 ns | comparator_core extracted, the rest schematic | 10.3 (temp=-20), 11.5 (temp=27), 12.9 (temp=85) ns | 11.6 (temp=-20), 13.2 (temp=27), 14.7 (temp=85) ns | 9.22 (temp=-20), 10.3 (temp=27), 11.7 (temp=85) ns |
+| comparator_az_phase_margin | at least 60 deg | comparator_core extracted, the rest schematic | 106 deg | 107 deg | 107 deg |
+| model_added_noise | at most 0.5 dB | model, from block runs with comparator_core, ramp_dac, ramp_ota extracted | 0.121 dB | 0.099 dB | 0.117 dB |
+| model_ramp_agreement | at most 1 mV | model, from block runs with comparator_core, ramp_dac, ramp_ota extracted | 0.239 mV | 0.190 mV | 0.340 mV |
+| model_linear_dnl | at most 0.5 LSB | model, from block runs with comparator_core, ramp_dac, ramp_ota extracted | 0.198 LSB | 0.209 LSB | 0.193 LSB |
 | logic_bench | at most 0 | RTL and model in Icarus, the model from block runs with comparator_core, ramp_dac, ramp_ota extracted | 0 | not judged | not judged |
 | logic_reset | at most 0 | RTL and model in Icarus, the model from block runs with comparator_core, ramp_dac, ramp_ota extracted | 0 | not judged | not judged |
 | logic_route | at most 0 | routed sequencer and latches, stock OpenROAD flow | 0 | not judged | not judged |
@@ -56,13 +56,13 @@ judges power and comparator_offset at tt only. doc/datasheet.md gives the same r
 | logic_hold_slow | at least 0 ns | routed sequencer and latches, stock OpenROAD flow | 0.536 ns | not judged | not judged |
 | logic_setup_fast | at least 0 ns | routed sequencer and latches, stock OpenROAD flow | 1.81 ns | not judged | not judged |
 | logic_hold_fast | at least 0 ns | routed sequencer and latches, stock OpenROAD flow | 0.196 ns | not judged | not judged |
-| comparator_mean_offset (own) | -0.05 to 0.05 mV | comparator_core extracted, the rest schematic | 0 (dv=0.05), -0.005 (dv=0.95) mV | 0.003 (dv=0.05), 0.000 (dv=0.95) mV | -0.003 (dv=0.05), -0.008 (dv=0.95) mV |
-| ramp_load_change (own) | at most 0.5 pF | schematic | 0.305 (level=50), 0.450 (level=3900) pF | 0.326 (level=50), 0.443 (level=3900) pF | 0.264 (level=50), 0.456 (level=3900) pF |
-| ramp_error (ramp_core alone) (own) | at most 1 mV | ramp_dac, ramp_ota extracted, the rest schematic | 0.256 mV | 0.241 mV | 0.273 mV |
-| comparator_delay (comparator alone) (own) | at most 15 ns | comparator_core extracted, the rest schematic | 8.66 (temp=-20), 9.40 (temp=27), 10.5 (temp=85) ns | 9.62 (temp=-20), 10.6 (temp=27), 11.8 (temp=85) ns | 7.80 (temp=-20), 8.48 (temp=27), 9.52 (temp=85) ns |
-| comparator_delay_target (comparator alone) (own) | at most 12 ns | comparator_core extracted, the rest schematic | 8.66 (temp=-20), 9.40 (temp=27), 10.5 (temp=85) ns | 9.62 (temp=-20), 10.6 (temp=27), 11.8 (temp=85) ns | 7.80 (temp=-20), 8.48 (temp=27), 9.52 (temp=85) ns |
+| comparator_mean_offset (own) | -0.05 to 0.05 mV | comparator_core extracted, the rest schematic | -0.042 (dv=0.05), -0.014 (dv=0.95) mV | -0.039 (dv=0.05), -0.013 (dv=0.95) mV | -0.045 (dv=0.05), -0.013 (dv=0.95) mV |
+| ramp_load_change (own) | at most 0.5 pF | schematic | 0.382 (level=50), 0.431 (level=3900) pF | 0.418 (level=50), 0.431 (level=3900) pF | 0.320 (level=50), 0.433 (level=3900) pF |
+| ramp_error (ramp_core alone) (own) | at most 1 mV | ramp_dac, ramp_ota extracted, the rest schematic | 0.173 mV | 0.193 mV | 0.173 mV |
+| comparator_delay (comparator alone) (own) | at most 15 ns | comparator_core extracted, the rest schematic | 10.3 (temp=-20), 11.5 (temp=27), 12.9 (temp=85) ns | 11.5 (temp=-20), 13.2 (temp=27), 14.6 (temp=85) ns | 9.21 (temp=-20), 10.3 (temp=27), 11.6 (temp=85) ns |
+| comparator_delay_target (comparator alone) (own) | at most 12 ns | comparator_core extracted, the rest schematic | 10.3 (temp=-20), 11.5 (temp=27), 12.9 (temp=85) ns | 11.5 (temp=-20), 13.2 (temp=27), 14.6 (temp=85) ns | 9.21 (temp=-20), 10.3 (temp=27), 11.6 (temp=85) ns |
 
-Generated by doc/rows.py from .ci/run of commit 2046a3d from a clean clone (00:00 to 00:38 UTC).
+Generated by doc/rows.py from .ci/run of commit abd06ed from a clean clone (05:49 to 06:34 UTC).
 <!-- corners end -->
 
 The channel's fourteen codes in that run (extracted ramp core and comparators), with each column's capture margin: the
@@ -72,39 +72,36 @@ step, so that the margin covers every input position within the tested step.
 <!-- codes begin -->
 | Row, column | Level (LSB) | Code at tt | Code at ss_cold | Code at ff_hot | Margin at tt (clocks) | Margin at ss_cold (clocks) | Margin at ff_hot (clocks) |
 |---|---|---|---|---|---|---|---|
-| 1, 0 | 50.9 | 51 | 51 | 51 | 0.408 | 0.419 | 0.430 |
-| 1, 1 | 398.4 | 398 | 398 | 398 | 0.347 | 0.385 | 0.317 |
-| 1, 2 | 1232.3 | 1233 | 1233 | 1233 | 0.328 | 0.389 | 0.255 |
-| 1, 3 | 2454.1 | 2453 | 2453 | 2453 | 0.303 | 0.387 | 0.198 |
-| 1, 4 | 3899.6 | 3901 | 3901 | 3901 | 0.300 | 0.403 | 0.169 |
-| 1, 5 | 30.02 | 30 | 30 | 30 | 0.414 | 0.418 | 0.450 |
-| 1, 6 | 3999.28 | 3999 | 3999 | 3999 | 0.299 | 0.404 | 0.164 |
-| 2, 0 | 0 | 0 | 0 | 0 | 9.513 | 9.513 | 9.513 |
-| 2, 1 | 4.9 | 5 | 5 | 5 | 0.381 | 0.381 | 0.428 |
-| 2, 2 | 4056.4 | 4055 | 4055 | 4055 | 0.332 | 0.435 | 0.198 |
-| 2, 3 | 4095.5 | 4095 | 4095 | 4095 | 0.334 | 0.438 | 0.200 |
+| 1, 0 | 50.9 | 51 | 51 | 51 | 0.129 | 0.107 | 0.106 |
+| 1, 1 | 398.4 | 398 | 398 | 398 | 0.269 | 0.225 | 0.299 |
+| 1, 2 | 1232.3 | 1233 | 1233 | 1233 | 0.303 | 0.235 | 0.375 |
+| 1, 3 | 2454.1 | 2453 | 2453 | 2453 | 0.338 | 0.249 | 0.440 |
+| 1, 4 | 3899.6 | 3901 | 3901 | 3901 | 0.348 | 0.239 | 0.480 |
+| 1, 5 | 30.02 | 30 | 30 | 30 | 0.124 | 0.109 | 0.087 |
+| 1, 6 | 3999.28 | 3999 | 3999 | 3999 | 0.350 | 0.242 | 0.485 |
+| 2, 0 | 0 | 0 | 0 | 0 | 0.246 | 0.231 | 0.206 |
+| 2, 1 | 4.9 | 5 | 5 | 5 | 0.134 | 0.123 | 0.089 |
+| 2, 2 | 4056.4 | 4055 | 4055 | 4055 | 0.318 | 0.209 | 0.449 |
+| 2, 3 | 4095.5 | 4095 | 4095 | 4095 | 0.686 | 0.794 | 0.551 |
 | 2, 4 | 4200 | 4095 | 4095 | 4095 | past the last step | past the last step | past the last step |
-| 2, 5 | 60.98 | 61 | 61 | 61 | 0.386 | 0.399 | 0.401 |
-| 2, 6 | 3914.72 | 3915 | 3915 | 3915 | 0.320 | 0.422 | 0.190 |
+| 2, 5 | 60.98 | 61 | 61 | 61 | 0.153 | 0.132 | 0.136 |
+| 2, 6 | 3914.72 | 3915 | 3915 | 3915 | 0.328 | 0.222 | 0.459 |
 
-Generated by doc/rows.py from .ci/run of commit 2046a3d from a clean clone (00:00 to 00:38 UTC).
+Generated by doc/rows.py from .ci/run of commit abd06ed from a clean clone (05:49 to 06:34 UTC).
 <!-- codes end -->
 
 The other 57 columns are column_load, at a flat field of 50 LSB in row 1 and 3900 LSB in row 2. Row 1 holds one level in
 each width region at 0.1 or 0.9 of its step and two at 0.02 of a step (30.02 LSB, width 1, and 3999.28 LSB, width 14);
 row 2 holds the bottom, the top and past full scale, and two at 0.98 of a step (60.98 LSB, width 1, and 3914.72 LSB,
-width 14, 14.72 LSB above the flat field). Over every position of each tested step, the worst code error is 0.701 steps
-at tt, 0.619 at ss_cold and 0.837 at ff_hot, and every column keeps at least 0.164 clocks of margin. The least is at
-ff_hot on the 14-LSB steps, where the columns trip about 0.26 clock earlier within their steps than the 1-LSB columns do
-(r, the clocks from the level's ideal crossing to its trip, plus the synchroniser's clock, less LATENCY, reads -1.83
-against -1.57 in the bench's log); the run does not separate the ramp's gain across the range from the comparator's
-shorter delay on the steeper slope. The 1-LSB columns keep 0.38 to 0.45 clocks at every corner, since the comparator's
-static trip point lies within 0.008 mV of its auto-zero level. The ramp drifts by 10 to 12 uV from the stage-2 release
-to the first step of row 2.
+width 14, 14.72 LSB above the flat field). Over every position of each tested step, the worst code error is 0.877 steps
+at tt, 0.894 at ss_cold and 0.913 at ff_hot, and every column keeps at least 0.087 clocks of margin. The least is on the
+1-LSB steps (4.9, 30.02, 50.9 and 60.98 LSB, 0.087 to 0.153 clocks): the drawn strip's static trip point lies 0.039 to
+0.045 mV below its auto-zero level at dv 0.05 V, and where a step lasts one clock that moves the trip by about a fifth of
+a clock towards the early edge of the window. The other columns keep 0.21 to 0.79 clocks.
 
-The worst ramp_error_mismatch sample is 0.412 mV (sample 19 of 20 at tt; mean 0.286 mV), and the worst comparator_offset
-sample is -1.10 mV (dv 0.95 V, sample 13 of 30 at tt), against a sigma of 0.459 mV and a mean of -0.147 mV; at dv 0.05 V
-the sigma is 0.169 mV.
+The worst ramp_error_mismatch sample is 0.339 mV (sample 1 of 20 at tt; mean 0.221 mV), and the worst comparator_offset
+sample is -1.49 mV (dv 0.95 V, sample 7 of 30 at tt), against a sigma of 0.535 mV and a mean of -0.246 mV; at dv 0.05 V
+the sigma is 0.194 mV.
 
 ramp_power is the average over row 2 of the VDDA and VDDD supplies of ramp_gen, bias_gen and the seven level shifters,
 plus the power delivered into the IBIAS and IREF pins. column_power is the average over row 2 of one column's VDDA and
@@ -145,7 +142,8 @@ above its cascode drain. OUT has its own Metal3 track between full-width supply 
 more onto OUT than its complement leaves charge on the integrator at every code change. The OTA's input pair and mirrors
 are interdigitated.
 
-The comparator is drawn as a column strip 5.8 um wide and 929.3 um tall (5,390 um2), so that one comparator fits each
+The comparator is drawn as a column strip 5.8 um wide and 929.3 um tall (5,390 um2; signoff's area figure, 5,836 um2,
+counts the N-wells that reach 0.24 um into each neighbour), so that one comparator fits each
 pair of 2.9 um pixel columns with odd columns on one side of the array and even on the other; strips abut on both sides,
 and the lines that every column shares (the ramp, VBP, VCM, AZ_IN, AZ_OUT and the supplies) run across the strip and
 join the neighbours'. Its devices are turned so that their fingers run across the strip, its capacitors are stacked
@@ -171,7 +169,7 @@ in the `make layout` of the commit that the tables above name:
 |---|---|---|---|---|
 | ramp_dac | 168.1 x 228.6 | 38,426 | 2,668 | signoff/ramp_core.toml |
 | ramp_ota | 61.5 x 41.7 | 2,562 | 239 | signoff/ramp_core.toml |
-| comparator_core | 5.8 x 929.3 | 5,390 | 363 | signoff/comparator.toml |
+| comparator_core | 5.8 x 929.3 | 5,390 | 387 | signoff/comparator.toml |
 
 Each drawn block has a configuration of kind analog, which runs the kit's KLayout DRC deck, LVS and capacitance
 extraction, and holds one row of the block on its extracted netlist. No locked limits exist for these two configurations,

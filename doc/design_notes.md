@@ -453,50 +453,43 @@ outside CI).
 
 ## Bench times
 
-Each bench runs on one thread (the flow on two). The times below are from the `.ci/run` of commit 2046a3d from a clean
-clone on 8 cores of an AMD EPYC machine (00:00 to 00:38 UTC), where the three configurations ran side by side
+Each bench runs on one thread (the flow on two). The times below are from the `.ci/run` of commit abd06ed from a clean
+clone on 8 cores of an AMD EPYC machine (05:49 to 06:34 UTC), where the three configurations ran side by side
 (signoff/maarc.toml at `-j 8`, the two drawn blocks' at `-j 1` each), so the machine carried up to 10 jobs and one run
 was slower than on a quiet machine. For the command benches the time is ngspice's own, as the bench prints it (the
 model bench's whole run); for the others it is that of the run's folder, from its first file to its last. ramp_dac,
-ramp_ota and comparator_core are extracted, with merged fingers, in every bench.
+ramp_ota and the comparator strip are extracted, with merged fingers, in every bench.
 
 | Configuration | Bench or check | Runs in CI | Time of one run | Sum of the runs' times |
 |---|---|---|---|---|
-| maarc | channel (DC trim, then two rows) | 3 corners | 1,233 to 1,255 s (20.6 to 20.9 min) | 62 min |
-| maarc | ramp (DC trim, then the row) | 3 corners and 20 samples | 205 to 270 s | 93 min |
-| maarc | integrator_loop | 3 corners, 2 loads | 7 to 11 s | 1 min |
-| maarc | comparator_offset | 30 samples at 2 levels at tt, and both levels at each corner | 6 to 12 s | 10 min |
-| maarc | comparator_noise | 3 corners | 6 s | under 1 min |
-| maarc | comparator_delay | 3 corners, 3 temperatures | 38 to 43 s | 6 min |
-| maarc | comparator_az_loop | 3 corners | 1 to 2 s | under 1 min |
-| maarc | ramp_load | 3 corners, 2 levels | 7 to 9 s | 1 min |
-| maarc | model (block runs, transistor ramp, model) | 3 corners | 337 to 351 s | 17 min |
-| maarc | logic_bench | 1 | 93 s | 2 min |
-| maarc | logic_flow (two threads) | 1 | 323 s | 5 min |
-| maarc | fault column_bias_length | comparator_delay again | 34 to 43 s | 6 min |
-| maarc | fault latency_short | logic_bench again | 96 s | 2 min |
-| maarc | fault ota_bias_width | model at 3 corners again | 292 to 302 s | 15 min |
-| ramp_core | ramp (extracted) | 3 corners | 224 to 250 s | 12 min |
-| comparator | DRC, LVS, extraction and comparator_delay (extracted) at 3 corners and 3 temperatures | 1 | 493 s for the rows | 8 min |
-| Total | | | | about 245 min |
+| maarc | channel (DC trim, then two rows) | 3 corners | 1,531 to 1,586 s (25.5 to 26.4 min) | 78 min |
+| maarc | ramp (DC trim, then the row) | 3 corners and 20 samples | 227 to 383 s | 119 min |
+| maarc | integrator_loop | 3 corners, 2 loads | 12 to 13 s | 1 min |
+| maarc | comparator_offset | 30 samples at 2 levels at tt, and both levels at each corner | 7 to 13 s | 11 min |
+| maarc | comparator_noise | 3 corners | 6 to 10 s | under 1 min |
+| maarc | comparator_delay | 3 corners, 3 temperatures | 42 to 57 s | 7 min |
+| maarc | comparator_az_loop | 3 corners | 1 s | under 1 min |
+| maarc | ramp_load | 3 corners, 2 levels | 6 to 10 s | 1 min |
+| maarc | model (block runs, transistor ramp, model) | 3 corners | 336 to 345 s | 17 min |
+| maarc | logic_bench | 1 | 99 s | 2 min |
+| maarc | logic_flow (two threads) | 1 | 313 s | 5 min |
+| maarc | fault column_bias_length | comparator_delay again | 241 s for the fault's runs | 4 min |
+| maarc | fault latency_short | logic_bench again | 128 s | 2 min |
+| maarc | fault ota_bias_width | model at 3 corners again | 437 s for the fault's runs | 7 min |
+| ramp_core | ramp (extracted) | 3 corners | 372 to 720 s | 29 min |
+| comparator | DRC, LVS and extraction of the strip and the three-strip array, and comparator_delay (extracted) at 3 corners and 3 temperatures | 1 | 76 to 186 s a delay run | 23 min for the rows |
+| Total | | | | about 305 min |
 
-`.ci/run` took 37 minutes 42 seconds of wall time (2,262 s), over the 30 minutes that CI is given on 8 cores, and its
-runs sum to about 245 minutes, over the 200 CPU-minutes of the plan; signoff/pending lists it. signoff reported the rows
-of signoff/maarc.toml in 1,634 s and its faults in 593 s. The channel's three corners start first and take 21 minutes
-beside the ramp's 23 runs; signoff starts the runs in the order of the rows, which the locked limits set, so the model
-bench starts only after the ramp's samples (a commit that listed the model's bench first started the ramp beside the
-channel all the same, and was reverted), and the faults run after every row, where the ota_bias_width fault's three
-model runs add about 5 minutes. The channel's 21 minutes are past its 20-minute budget by a minute under this load, and
-the ramp's longest run, 270 s, past its 4 minutes by half a minute; alone beside five other runs the ramp took 219 s and
-the channel 18 minutes. Each was cut before these runs, as the design failures under Ramp generator say (KLU, and DC
-trim decks of their own): before the cuts the ss_cold ramp runs stopped at their 10-minute limit, and the channel took
-26.5 minutes alone on a core.
+`.ci/run` took 45 minutes 6 seconds of wall time (2,706 s), over the 30 minutes that CI is given on 8 cores, and its runs sum to
+about 305 minutes, over the 200 CPU-minutes of the plan; signoff/pending lists it. The column strip made the channel
+slower: its three corners took 25.5 to 26.4 minutes against 20.6 to 20.9 with the compact comparator (`.ci/run` of
+commit 2046a3d), past the bench's 20-minute budget; the extracted strip (138 wiring capacitors a copy) and column_load's
+line wiring make the deck heavier, and the run was not profiled further. The drawn blocks' configurations at `-j 1` ran their
+rows beside the channel and took longer than before (the comparator's delay runs 76 to 186 s against 38 to 43 s).
 
-The `.ci/run` of commit 5b12f3b (23:05 to 23:48 UTC), with the drawn blocks at `-j 2` each and up to 12 jobs on the 8
-cores, gave the same figure for every row and took 42 minutes 38 seconds: its channel runs took 21.9 to 22.6 minutes,
-its ramp runs 221 to 383 s and its faults 778 s, where the ota_bias_width fault's model runs went in two rounds. The
-run of commit 99ffd8e (00:40 to 01:21 UTC), which changed only documents, a comment and the pending text, gave the same
-figure for every row and took 40 minutes 55 seconds (2,455 s), with its faults at 775 s, in two rounds again.
+Earlier runs, with the compact comparator: the `.ci/run` of commit 2046a3d (00:00 to 00:38 UTC) took 37 minutes
+42 seconds and about 245 CPU-minutes, with the channel at 20.6 to 20.9 minutes a corner; that of commit 5b12f3b took
+42 minutes 38 seconds and that of commit 99ffd8e 40 minutes 55 seconds.
 
 Earlier, on a faster 8-core machine with the old comparator, the `.ci/run` of commit 6c95231 (08:48 to 09:14 UTC) took
 25 minutes 41 seconds and about 161 CPU-minutes, with the channel at 13.9 to 14.2 minutes a corner and ramp runs of 143
