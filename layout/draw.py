@@ -18,8 +18,6 @@ SPACE = {"GatPoly": 0.18, "Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal
 
 GRID = 0.005
 CUT = 0.19        # Via1 to Via4 cut
-CONT = 0.16       # contact cut
-TOP_CUT = 0.42    # TopVia1 cut
 WIRE = 0.3        # Metal2 to Metal4 wire
 PAD = 0.4         # Metal2 to Metal5 landing of a via
 
@@ -74,12 +72,7 @@ class Drawing:
         return self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
 
     def via(self, level, x, y, net, lower=None, upper=None):
-        """Via from Metal(level) to Metal(level + 1) with its landings; level 5 is TopVia1."""
-        if level == 5:
-            self.square("TopVia1", x, y, TOP_CUT)
-            self.square("Metal5", x, y, upper or 1.0, net)
-            self.square("TopMetal1", x, y, 1.64, net)
-            return
+        """Via from Metal(level) to Metal(level + 1) with its landings."""
         self.square(f"Via{level}", x, y, CUT)
         self.square(f"Metal{level}", x, y, lower or (WIRE if level == 1 else PAD), net)
         self.square(f"Metal{level + 1}", x, y, upper or PAD, net)
@@ -96,11 +89,6 @@ class Drawing:
                 self.box(layer, x - width / 2, y - size / 2, x + width / 2, y + size / 2, net)
             else:
                 self.square(layer, x, y, size, net)
-
-    def stack(self, low, high, x, y, net):
-        """Vias from Metal(low) up to Metal(high) at one point."""
-        for level in range(low, high):
-            self.via(level, x, y, net)
 
     def label(self, layer, x, y, net):
         number, datatype = TEXT[layer]
