@@ -21,7 +21,7 @@ build/rtl/maarc_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ -s maarc_cosim $(RTL)
 
-DRAWN := ramp_dac ramp_ota comparator_core
+DRAWN := ramp_dac ramp_ota ramp_integrator comparator_core
 
 # drawn ramp core and comparator: GDS in build/layout, and Magic's netlists with their fingers merged
 layout:

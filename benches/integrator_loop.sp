@@ -27,19 +27,20 @@ rb2 BH B2 1k
 rb2b BL B2B 1k
 rb3 BL B3 1k
 rb3b BH B3B 1k
-xdac VDDA 0 IREF VTOP B0 B0B B1 B1B B2 B2B B3 B3B VG ramp_dac
+xdac VDDA 0 IREF VREF B0 B0B B1 B1B B2 B2B B3 B3B VG ramp_dac
 
 * integrator as in the ramp generator, loop broken at the OTA output
 * The ramp also returns to the OTA through the column capacitors, VCM and the VTOP divider
 * when the inputs are reset, so the break is on the output, which both loops share.
-xota VDDA 0 VTOP VG OTAO IB_OTA ramp_ota
+xota VDDA 0 VREF VG OTAO IB_OTA ramp_ota
 vinj RAMP OTAO dc 0 ac 1
 iinj 0 OTAO dc 0 ac 0
-xcint RAMP VG cap_cmim w=81.6u l=81.6u
 rrst RST 0 1k
 rrstb RSTB VDDA 1k
-xnrst RAMP RST VG 0 sg13_hv_nmos w=1u l=0.45u
-xprst RAMP RSTB VG VDDA sg13_hv_pmos w=1u l=0.45u
+* the reference tracks VTOP, as it does until the inputs' release
+vtrack TRACK 0 {vdd}
+vtrackb TRACKB 0 0
+xint VDDA 0 TRACK TRACKB VTOP VREF RST RSTB VG RAMP ramp_integrator
 xwramp RAMP 0 cparasitic c=0.5p
 xwvg VG 0 cparasitic c=20f
 

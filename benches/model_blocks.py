@@ -65,17 +65,19 @@ rb2 bh b2 1k
 rb2b bl b2b 1k
 rb3 bl b3 1k
 rb3b bh b3b 1k
-xdac vdda 0 iref vtop b0 b0b b1 b1b b2 b2b b3 b3b vg ramp_dac
+xdac vdda 0 iref vref b0 b0b b1 b1b b2 b2b b3 b3b vg ramp_dac
 
-* integrator with its reset open, test current into the virtual ground
-xint vdda 0 ib_ota vtop rst rstb vg ramp ramp_integrator
+* integrator with its reset open and its reference tracking VTOP, test current into the virtual ground
+xint vdda 0 ib_ota track trackb vtop vref rst rstb vg ramp ramp_loop
+vtrack track 0 {vdd}
+vtrackb trackb 0 0
 rrst rst 0 1k
 rrstb rstb vdda 1k
 iinj 0 vg dc 0 ac 1
 
 * DC-only feedback holds the ramp below VTOP
 vdcfb ramp rfb {below}
-ldcfb rfb vg 1e15
+{feedback}
 
 * conversion load: five released columns and the other 59
 vazs azs 0 0
@@ -95,13 +97,32 @@ xwpixl pixl 0 cparasitic c=59p
 xrest vdda vddd 0 pixl ramp vcm vbp az_in az_out column_load
 
 .control
+{analyses}
+.endc
+.end
+"""
+
+# The first pass closes the DC feedback with 1 Ohm and prints every node of its operating point. The
+# 1e15 H of the AC pass leaves the loop open in ngspice's transient start-up, so with a starved OTA at
+# ff_hot that pass found no operating point alone; started from the first pass's nodes it converges.
+LAG_OP = """\
+rdcfb rfb vg 1
+"""
+LAG_OP_ANALYSES = """\
+op
+set width=1000
+print all > lag_op.txt
+"""
+LAG_AC = """\
+ldcfb rfb vg 1e15
+{nodesets}
+"""
+LAG_AC_ANALYSES = """\
 save v(ramp) v(vg) v(vtop)
 op
 print v(ramp) v(vg) v(vtop)
 ac dec 20 100 100k
 wrdata integrator_ac.txt v(ramp)
-.endc
-.end
 """
 
 
@@ -177,11 +198,39 @@ def lag_fit(frequencies, real, imaginary, c_int, band=LAG_BAND):
     return lag, gain, spread
 
 
+def nodesets(path):
+    """.nodeset lines for every circuit node of an operating point that 'print all' wrote to PATH."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    found = []
+    for line in lines:
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        name = name.strip()
+        if not equals:
+            raise MeasureError(f"{path}: unparsed line '{line}'")
+        # branch currents and the models' internal nodes are not circuit nodes
+        if "#" in name or name.startswith("i("):
+            continue
+        try:
+            found.append(f".nodeset v({name})={float(value):.9g}")
+        except ValueError:
+            raise MeasureError(f"{path}: unparsed value in '{line}'") from None
+    if not any(line.startswith(".nodeset v(vg)=") for line in found):
+        raise MeasureError(f"{path} gives no virtual ground")
+    return "\n".join(found)
+
+
 def lag_blocks(env, c_int):
     supplies = ramp.supplies(env["vdd"], env["vddd"], ramp.IREF)
-    text = LAG_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
-                           supplies=supplies, vdd=env["vdd"], below=-RAMP_BELOW_TOP, rest_resistance=f"{10e3 / 59:.6g}")
-    run_deck("model_lag", text, TRANSIENT_ERRORS)
+    common = dict(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT, supplies=supplies,
+                  vdd=env["vdd"], below=-RAMP_BELOW_TOP, rest_resistance=f"{10e3 / 59:.6g}")
+    run_deck("model_lag_op", LAG_DECK.format(feedback=LAG_OP, analyses=LAG_OP_ANALYSES, **common), TRANSIENT_ERRORS)
+    feedback = LAG_AC.format(nodesets=nodesets("lag_op.txt"))
+    run_deck("model_lag", LAG_DECK.format(feedback=feedback, analyses=LAG_AC_ANALYSES, **common), TRANSIENT_ERRORS)
     rows = read_columns("integrator_ac.txt", count=3)
     lag, gain, spread = lag_fit(*zip(*rows), c_int)
     print(f"# integrator at the conversion load, ramp {RAMP_BELOW_TOP} V below VTOP: lag {lag * 1e9:.3f} ns "

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ramp bench: DC trim, then the -6 dB ramp at the conversion load."""
+"""Ramp bench: the -6 dB ramp at the conversion load, trimmed at one point of a ramp run."""
 
 import argparse
 import os
@@ -13,25 +13,28 @@ sys.path.insert(0, str(ROOT))
 
 from maarc import pattern  # noqa: E402
 from maarc.measure import ramp_error  # noqa: E402
-from maarc.measure.common import TRANSIENT_ERRORS, MeasureError, log_value, run, run_deck  # noqa: E402
+from maarc.measure.common import TRANSIENT_ERRORS, MeasureError, log_value, read_columns, run, run_deck  # noqa: E402
 
 PERIOD = ramp_error.PERIOD_S
 LSB = ramp_error.LSB_V
 FIRST_CLOCK = ramp_error.FIRST_CLOCK
 TAIL = ramp_error.TAIL_STEPS
+SAMPLE_DELAY = ramp_error.SAMPLE_DELAY_S
+
+# row clocks of the sequencer (rtl/maarc_sequencer.sv)
 RELEASE_CLOCK = 80
-AZ_IN_CLOCK = 2
-AZ_OUT_CLOCK = 4
-TRANSFER_CLOCKS = (116, 132)
+PIXEL_RESET_CLOCK = 89
+AZ_IN_CLOCK = 112
+AZ_OUT_CLOCK = 122
+TRANSFER_CLOCKS = (128, 144)
 END_CLOCK = 771
 EDGE = 0.2e-9
-AZ_EDGE = 20e-9
 IREF = 0.98e-6
 VRESET = 2.0
+RESET_STEP = 0.02
 
-# five columns, one in each width region, and the flat field of the other 59, in LSB below reset
-COLUMNS = [50.1, 400.1, 1229.9, 2460.1, 3894.9]
-FLAT_FIELD = 3500.0
+# the array as two column loads: five dark columns, and a flat field of 59 that crosses near the end
+LINES = [("dark", 50.1, 5), ("flat", 3900.0, 59)]
 
 SUPPLIES = """\
 * supplies
@@ -61,8 +64,8 @@ RAMP_GEN = """\
 * DAC bits and ramp reset: sequencer levels into kit buffers, then level shifters
 {controls}
 
-xdac vdda 0 iref vtop b0 b0b b1 b1b b2 b2b b3 b3b vg ramp_dac
-xint vdda 0 ib_ota vtop rst rstb vg ramp ramp_integrator
+xdac vdda 0 iref vref b0 b0b b1 b1b b2 b2b b3 b3b vg ramp_dac
+xint vdda 0 ib_ota azi azib vtop vref rst rstb vg ramp ramp_loop
 """
 
 # The columns draw no DC current from the DAC, VG or VTOP, so the trim is found without them. At tt and
@@ -129,28 +132,20 @@ rusage time
 """
 
 TRAN_DECK = """\
-MAARC ramp bench, -6 dB ramp at the conversion load with the trim applied
-{ramp_gen}.include {root}/cells/comparator.spice
-
-* auto-zero at the start sets the floating gates, then the inputs stay released
-vazi sazi 0 dc {vdd} pwl(0 {vdd} {az_in} {vdd} {az_in_end} 0)
-razi sazi az_in 1k
-vazo sazo 0 dc {vdd} pwl(0 {vdd} {az_out} {vdd} {az_out_end} 0)
-razo sazo az_out 1k
-
-* pixel lines: 10 kOhm and 1 pF each, the other 59 in parallel
+MAARC ramp bench, -6 dB ramp at the conversion load
+{ramp_gen}
+* pixel lines, 10 kOhm and 1 pF a column
 {pixels}
 
-* five columns with their output inverters, and the other 59
+* the 64 columns
 {columns}
-xrest vdda vddd 0 pixl ramp vcm vbp az_in az_out column_load
 
 .control
-save v(ramp) v(vg) v(vtop) v(vcm)
+save v(ramp) v(vg) v(vref) v(vcm){margin_vectors}
 tran {step} {stop}
-wrdata ramp.txt v(ramp)
-wrdata nodes.txt v(vg) v(vtop) v(vcm)
-rusage time totiter accept rejected
+wrdata {out} v(ramp)
+wrdata {nodes} v(vg) v(vref) v(vcm)
+{margin_lines}rusage time totiter accept rejected
 .endc
 .end
 """
@@ -214,33 +209,34 @@ def controls(widths, vddd):
         lines += [f"vdac{bit} sdac{bit} 0 dc 0 {pwl(wave, vddd)}",
                   f"xbuf{bit} dac{bit} sdac{bit} vddd 0 sg13g2_buf_1",
                   f"xlu{bit} vddd 0 vdda 0 dac{bit} b{bit} b{bit}b level_up"]
-    release = RELEASE_CLOCK * PERIOD
-    lines += [f"vrst srst 0 dc {vddd} pwl(0 {vddd} {release:.6g} {vddd} {release + EDGE:.6g} 0)",
-              "xbufr ramp_rst srst vddd 0 sg13g2_buf_1",
-              "xlur vddd 0 vdda 0 ramp_rst rst rstb level_up"]
+    # ramp reset, input and stage 2 auto-zero: high from the start, released at the sequencer's clocks
+    for name, short, clock in (("rst", "r", RELEASE_CLOCK), ("azi", "i", AZ_IN_CLOCK), ("azo", "o", AZ_OUT_CLOCK)):
+        release = clock * PERIOD
+        lines += [f"v{name} s{name} 0 dc {vddd} pwl(0 {vddd} {release:.6g} {vddd} {release + EDGE:.6g} 0)",
+                  f"xbuf{short} {name}_d s{name} vddd 0 sg13g2_buf_1",
+                  f"xlu{short} vddd 0 vdda 0 {name}_d {name} {name}b level_up"]
     return "\n".join(lines)
 
 
 def pixels():
+    """Each line's source: reset level with its release step, then the signal over the transfer."""
+    reset = PIXEL_RESET_CLOCK * PERIOD
     start, end = (clock * PERIOD for clock in TRANSFER_CLOCKS)
     lines = []
-    for index, level in enumerate(COLUMNS + [FLAT_FIELD]):
-        name = "l" if index == len(COLUMNS) else str(index)
+    for name, level, count in LINES:
         signal = VRESET - level * LSB
-        lines.append(f"vpix{name} psrc{name} 0 dc {VRESET} pwl(0 {VRESET} {start:.6g} {VRESET} {end:.6g} {signal:.6f})")
-        if name == "l":
-            lines += [f"rpix{name} psrc{name} pix{name} {10e3 / 59:.6g}", f"xwpix{name} pix{name} 0 cparasitic c=59p"]
-        else:
-            lines += [f"rpix{name} psrc{name} pix{name} 10k", f"xwpix{name} pix{name} 0 cparasitic c=1p"]
+        points = [(0, VRESET + RESET_STEP), (reset, VRESET + RESET_STEP), (reset + 5e-9, VRESET), (start, VRESET),
+                  (end, signal)]
+        text = " ".join(f"{time:.6g} {volts:.6f}" for time, volts in points)
+        lines += [f"vpix{name} psrc{name} 0 dc {VRESET + RESET_STEP} pwl({text})",
+                  f"rpix{name} psrc{name} pix{name} {10e3 / count:.6g}",
+                  f"xwpix{name} pix{name} 0 cparasitic c={count}p"]
     return "\n".join(lines)
 
 
 def columns():
-    lines = []
-    for index in range(len(COLUMNS)):
-        lines += [f"xcol{index} vdda 0 vddd 0 pix{index} ramp vcm vbp az_in az_out trip{index} comparator",
-                  f"xinv{index} trip_n{index} trip{index} vddd 0 sg13g2_inv_1"]
-    return "\n".join(lines)
+    return "\n".join(f"xcol{name} vdda vddd 0 pix{name} ramp vcm vbp azi azo column_load n={count}"
+                     for name, _, count in LINES)
 
 
 def dc_trim(counts, vddd):
@@ -271,19 +267,66 @@ def trim_deck(header, netlist, vdd, vddd):
     return TRIM_DECK.format(ramp_gen=ramp_gen, dc_passes=dc_trim(counts, vddd), widest=max(counts))
 
 
-def tran_deck(env, trim, step, reltol=""):
-    """Transient deck: the -6 dB ramp at the conversion load with IREF trimmed by TRIM."""
+def ota_devices(netlist):
+    """The OTA's devices in NETLIST, as instance names with their schematic names, matched by terminals."""
+    def devices(text):
+        body = re.search(r"^\.subckt ramp_ota .*?^\.ends", text, re.M | re.S | re.I)
+        if not body:
+            raise MeasureError("no ramp_ota subcircuit")
+        found = {}
+        for line in body.group(0).splitlines():
+            words = line.split()
+            if len(words) > 5 and words[0].lower().startswith("x") and words[5].startswith("sg13_hv_"):
+                found[words[0].lower()] = (frozenset((words[1], words[3])), words[2], words[5])
+        return found
+
+    schematic = {key: name for name, key in devices((ROOT / "cells" / "ramp_ota.spice").read_text()).items()}
+    found = []
+    for instance, key in devices(netlist).items():
+        if key not in schematic:
+            raise MeasureError(f"OTA device {instance} matches no schematic device")
+        found.append((instance, schematic[key], key[2][-4:]))
+    if len(found) != len(schematic):
+        raise MeasureError(f"the netlist's OTA has {len(found)} devices, the schematic {len(schematic)}")
+    return sorted(found, key=lambda entry: entry[1])
+
+
+def margin_vector(instance, kind):
+    return f"@n.xint.xota.{instance}.nsg13_hv_{kind}[vsat]"
+
+
+def tran_deck(env, trim, step, reltol="", out="ramp.txt", margins=()):
+    """Transient deck: the -6 dB ramp at the conversion load with IREF scaled by TRIM.
+
+    MARGINS lists OTA devices whose VDS - VDSAT the run writes to margins.txt.
+    """
     widths = pattern.widths("-6db")
     vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
     options = SOLVER + (f"\n.option reltol={reltol}" if reltol else "")
     ramp_gen = RAMP_GEN.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
                                options=options, supplies=supplies(vdd, vddd, f"{IREF * trim:.9g}"),
                                controls=controls(widths, vddd))
-    return TRAN_DECK.format(
-        ramp_gen=ramp_gen, root=ROOT, vdd=vdd, pixels=pixels(), columns=columns(),
-        az_in=AZ_IN_CLOCK * PERIOD, az_in_end=AZ_IN_CLOCK * PERIOD + AZ_EDGE,
-        az_out=AZ_OUT_CLOCK * PERIOD, az_out_end=AZ_OUT_CLOCK * PERIOD + AZ_EDGE,
-        step=step, stop=f"{END_CLOCK * PERIOD:.6g}")
+    vectors = " ".join(margin_vector(instance, kind) for instance, _, kind in margins)
+    return TRAN_DECK.format(ramp_gen=ramp_gen, pixels=pixels(), columns=columns(), step=step,
+                            stop=f"{END_CLOCK * PERIOD:.6g}", out=out, nodes=out.replace(".txt", "_nodes.txt"),
+                            margin_vectors=f" {vectors}" if vectors else "",
+                            margin_lines=f"wrdata margins.txt {vectors}\n" if vectors else "")
+
+
+def print_margins(margins, path="margins.txt"):
+    """Least VDS - VDSAT of each OTA device over the conversion, and the worst as a figure."""
+    columns = read_columns(path, count=2 * len(margins))
+    rows = [row for row in columns if FIRST_CLOCK * PERIOD <= row[0] <= END_CLOCK * PERIOD]
+    if not rows:
+        raise MeasureError(f"{path} has no point inside the conversion")
+    least = {}
+    for index, (instance, name, _) in enumerate(margins):
+        least[name] = min(row[2 * index + 1] for row in rows)
+    print("# VDS - VDSAT of the OTA's devices, least over the conversion: "
+          + ", ".join(f"{name} {value * 1e3:.0f} mV" for name, value in least.items()))
+    worst = min(least, key=least.get)
+    print(f"# least margin in {worst}")
+    print(f"ota_margin_v = {least[worst]:.4f}")
 
 
 def read_trim(log):
@@ -310,7 +353,7 @@ def dac_currents(log):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Trim the ramp by DC, then simulate and measure the -6 dB ramp.")
+    parser = argparse.ArgumentParser(description="Trim the -6 dB ramp at one point of a ramp run, then simulate and measure it.")
     parser.add_argument("--step", default="3n", help="transient step and largest time step")
     parser.add_argument("--reltol", default="", help="reltol of the deck, empty for the configuration's")
     args = parser.parse_args()
@@ -323,15 +366,29 @@ def main():
     print(f"# corner {env.get('SIGNOFF_CORNER')}, {env['SIGNOFF_VDD']} V, {env.get('SIGNOFF_TEMP')} C, "
           f"seed {env.get('SIGNOFF_SEED')}, step {args.step}, reltol {args.reltol or 'default'}", flush=True)
 
-    # trim by DC, then the ramp with the trim applied
+    # compute the trim from DC currents and C_int, for comparison only
     vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
     trim_log = run_deck("ramp_trim", trim_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vddd),
                         TRANSIENT_ERRORS)
-    trim, cint, current = read_trim(trim_log)
-    log = run_deck("ramp", tran_deck(env, trim, args.step, args.reltol), TRANSIENT_ERRORS)
-    print(f"# DC run {analysis_time(trim_log):.1f} s, transient {analysis_time(log):.1f} s")
+    computed, cint, current = read_trim(trim_log)
+
+    # read the trim from a ramp run at the design IREF
+    first_log = run_deck("ramp_untrimmed", tran_deck(env, 1.0, args.step, args.reltol, "ramp_untrimmed.txt"),
+                         TRANSIENT_ERRORS)
+    target = ramp_error.ideal_levels("-6db")[len(pattern.widths("-6db"))]
+    untrimmed = ramp_error.fall(*ramp_error.read_ramp("ramp_untrimmed.txt"), SAMPLE_DELAY)
+    trim = target / untrimmed
+    print(f"# untrimmed ramp falls {untrimmed:.3f} LSB to code {target}, {SAMPLE_DELAY * 1e9:.1f} ns after each edge")
+
+    # apply it once and judge the trimmed run
+    margins = ota_devices(Path(env["SIGNOFF_NETLIST"]).read_text())
+    log = run_deck("ramp", tran_deck(env, trim, args.step, args.reltol, margins=margins), TRANSIENT_ERRORS)
+    print(f"# DC run {analysis_time(trim_log):.1f} s, transients {analysis_time(first_log):.1f} and "
+          f"{analysis_time(log):.1f} s")
     print(f"# C_int {cint * 1e12:.4f} pF, IREF {IREF * trim * 1e6:.4f} uA")
     print(f"trim = {trim:.6f}")
+    print(f"computed_trim = {computed:.6f}")
+    print(f"trim_difference_ppm = {(trim / computed - 1) * 1e6:.1f}")
 
     # binary groups against the mean unit, the one-unit group standing for one unit's error
     unit = sum(current[1 << bit] for bit in range(4)) / 15
@@ -339,9 +396,11 @@ def main():
     print(f"# DAC unit {unit * 1e9:.3f} nA at IREF {IREF * 1e6:.2f} uA; groups 1, 2, 4, 8 against the mean unit: "
           + ", ".join(f"{100 * g:+.3f} %" for g in groups))
     print(f"unit_error_pct = {100 * groups[0]:.4f}")
+    print_margins(margins)
 
     # ramp against the ideal pattern
-    return ramp_error.main(["ramp.txt", "--tail", str(TAIL), "--first-clock", str(FIRST_CLOCK)])
+    return ramp_error.main(["ramp.txt", "--tail", str(TAIL), "--first-clock", str(FIRST_CLOCK),
+                            "--delay-ns", f"{SAMPLE_DELAY * 1e9:.6g}"])
 
 
 if __name__ == "__main__":

@@ -13,8 +13,9 @@ xmn_col VBP IBIAS VSSA VSSA sg13_hv_nmos w=2u l=2u ng=1
 * W=2u L=2u at 5 uA as the columns copy it (2.5 uA/um, gm/ID about 5)
 xmp_col VBP VBP VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1
 * 20 pF: when a flat field trips, 59 stage 2 loads kick VBP through their gate-drain capacitance;
-* with 2 pF it rose 1.9 mV and moved the next column's trip by half a clock (channel bench, tt)
-xcbp VDDA VBP cap_cmim w=115.5u l=115.5u
+* with 2 pF it rose 1.9 mV and moved the next column's trip by half a clock (channel bench, tt).
+* The top plate is on VBP, so the Metal5 plate's capacitance to the substrate sits on VDDA.
+xcbp VBP VDDA cap_cmim w=115.5u l=115.5u
 
 * reference dividers
 * Each is 33 equal units of 10 kOhm (rppd w=1u l=38.4u) carrying 10 uA from VDDA. VTOP and VCM have

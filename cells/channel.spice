@@ -14,8 +14,8 @@ xlu4 VDDD VSSD VDDA VSSA RAMP_RST RST RSTB level_up
 xlu5 VDDD VSSD VDDA VSSA AZ_IN AZI AZIB level_up
 xlu6 VDDD VSSD VDDA VSSA AZ_OUT AZO AZOB level_up
 
-* ramp generator
-xramp VDDA VSSA IREF IB_OTA VTOP B0 B0B B1 B1B B2 B2B B3 B3B RST RSTB RAMP ramp_gen
+* ramp generator; its reference is held from the inputs' release (AZ_IN)
+xramp VDDA VSSA IREF IB_OTA AZI AZIB VTOP B0 B0B B1 B1B B2 B2B B3 B3B RST RSTB RAMP ramp_gen
 
 * seven converting columns
 xcol0 VDDA_COL VSSA VDDD_COL VSSD PIX0 RAMP VCM VBP AZI AZO TRIP0 comparator

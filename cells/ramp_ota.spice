@@ -10,9 +10,12 @@ xnnb nb nb VSSA VSSA sg13_hv_nmos w=5u l=2u
 xnpc pc nb VSSA VSSA sg13_hv_nmos w=5u l=2u
 
 * cascode gates
-* diodes at a quarter of the cascode W/L, so each cascode leaves about one overdrive across its source device
-xnncas nc nc VSSA VSSA sg13_hv_nmos w=1u l=1u
-xppcas pc pc VDDA VDDA sg13_hv_pmos w=1u l=1u
+* The NMOS cascode source must clear xn7/xn8 at ss_cold and still leave xn9 its margin at ff_hot. A 1u/1u
+* diode's overdrive spreads too far over the corners for both, so both diodes are 3.5u/4.5u in strong
+* inversion, which spreads half as much; the PMOS one puts xp3/xp4 about 0.2 V clear. Least VDS - VDSAT
+* over the ramp: xn8 121 mV at ss_cold, xn7 127 mV at tt, xn9 127 mV at ff_hot (ramp bench, extracted).
+xnncas nc nc VSSA VSSA sg13_hv_nmos w=3.5u l=4.5u
+xppcas pc pc VDDA VDDA sg13_hv_pmos w=3.5u l=4.5u
 
 * input pair and tail, 20 uA a side
 * gm/ID about 16 at W/L 48 gives 320 uS (own DC sweep, NMOS W=10u L=1u)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Ramp core layout
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ from pathlib import Path
 import gdstk
 
 import pcells
-from draw import LAYER, TEXT, box, contacts, cut, write
+from draw import LAYER, TEXT, Drawing, box, contacts, cut, snap, write
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "layout"
@@ -355,6 +356,244 @@ def dac_plan():
     return plan
 
 
+# Integrator: C_int at the origin, C_hold to its right, and the two transmission gates under C_hold. The
+# reset gate sits at C_int's right edge, so that VG is a TopMetal1 tab, one via stack and one Metal2
+# wire between the gate's two halves, and meets neither a supply nor a gate line.
+ROW_N = 2.6
+ROW_P = ROW_N + 4.5
+# right of C_int's top plate
+RESET_X = 1.65
+TRACK_X = 8.4
+C_HOLD_AT = (2.4, 13.5)
+MIM_AREA = 5625.0
+MIM_GAP = 1.2
+LINE_PITCH = 0.9
+# gate and tap lines, below the NMOS row and above the PMOS row
+LINES = {"n": (("VSSA", 0.6), ("RST", 0.3), ("TRACK", 0.3)), "p": (("VDDA", 0.6), ("RSTB", 0.3), ("TRACKB", 0.3))}
+
+
+def integrator_plan(edge):
+    reset, track = edge + RESET_X, edge + TRACK_X
+    tap = ("tap", {"at": reset + 2.13})
+    pmos = {"down": ("s", "d")}
+    return [("n", [("xnrst", {"at": reset}), tap, ("xntr", {"at": track, "flip": True})]),
+            ("p", [("xprst", dict(pmos, at=reset)), tap, ("xptr", dict(pmos, at=track, flip=True))])]
+
+
+def read_capacitors(name):
+    """{instance: (top net, bottom net, w, l)} of the cell's MIM capacitors."""
+    text = (ROOT / "cells" / f"{name}.spice").read_text()
+    found = re.findall(r"^(x\w+) (\w+) (\w+) cap_cmim w=(\S+) l=(\S+)", text, re.M)
+    return {name: (top, bottom, parse_si(w), parse_si(l)) for name, top, bottom, w, l in found}
+
+
+def mim_squares(w, l):
+    """Count and side of the equal square MIMs that give a w x l capacitor's area within MIM.g."""
+    parts = math.ceil(w * l / MIM_AREA)
+    return parts, snap(math.sqrt(w * l / parts))
+
+
+def stack(draw, x, y, net, width=1.0):
+    """Vias from a Metal2 wire up to a Metal5 pad."""
+    draw.spine_via(2, x, y, net, STUB)
+    for level in (3, 4):
+        draw.via(level, x, y, net)
+    draw.box("Metal5", x - width / 2, y - 0.5, x + width / 2, y + 0.5, net)
+
+
+def integrator(name="ramp_integrator"):
+    ports, _ = read_schematic(name)
+    capacitors = read_capacitors(name)
+    c_int, c_hold = capacitors["xcint"], capacitors["xchold"]
+    if c_int[:2] != ("VG", "RAMP") or c_hold[:2] != ("VREF", "VSSA"):
+        sys.exit(f"{name}: plates differ from the drawing: C_int {c_int[:2]}, C_hold {c_hold[:2]}")
+    top = gdstk.Cell(name)
+    draw = Drawing(top)
+
+    # A MIM may cover 5625 um2 at most (MIM.g), so C_int is drawn as equal squares of its area side by
+    # side on one bottom plate, their top plates joined in TopMetal1; LVS adds the areas of parallel MIMs.
+    parts, side = mim_squares(*c_int[2:])
+    edge = parts * side + (parts - 1) * MIM_GAP
+    print(f"{name}: C_int as {parts} MIMs of {side:g} x {side:g} um")
+
+    # draw the capacitors with the kit's PCell, which covers each top plate with Vmim and TopMetal1
+    pcells.draw([["cap_int", "cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}],
+                 ["cap_hold", "cmim", {"w": f"{c_hold[2]:g}u", "l": f"{c_hold[3]:g}u"}]], OUT / "integrator_caps.gds")
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(OUT / "integrator_caps.gds")).cells}
+    for index in range(parts):
+        top.add(gdstk.Reference(cells["cap_int"], (index * (side + MIM_GAP), 0)))
+    draw.box("TopMetal1", -0.02, -0.02, edge + 0.02, side + 0.02, "VG")
+    draw.box("Metal5", -0.6, -0.6, edge + 0.6, side + 0.6, "RAMP")
+    hold_x, hold_y = edge + C_HOLD_AT[0], C_HOLD_AT[1]
+    top.add(gdstk.Reference(cells["cap_hold"], (hold_x, hold_y)))
+    draw.box("Metal5", hold_x - 0.6, hold_y - 0.6, hold_x + c_hold[2] + 0.6, hold_y + c_hold[3] + 0.6, "VSSA")
+    rows = resolve(name, integrator_plan(edge))
+
+    # place the devices and taps
+    terminals = {"n": [], "p": []}
+    for (well, items), y in zip(rows, (ROW_N, ROW_P)):
+        for item in items:
+            item.x = item.at
+            draw_item(top, item, item.x, y, well)
+            terminals[well] += [(item.x + tx, y + ty, net) for tx, ty, net, _ in item.terminals]
+    p_top = ROW_P + max(item.height for item in rows[1][1])
+    left, right = edge + RESET_X, max(item.x + item.width for _, items in rows for item in items)
+    supply_x = right + 1.4
+
+    # run the gate and tap lines across the switches
+    line_y = {}
+    for well, lines in LINES.items():
+        for index, (net, width) in enumerate(lines):
+            y = ROW_N - 2.6 + LINE_PITCH * index if well == "n" else p_top + LINE_PITCH * (index + 1)
+            draw.box("Metal3", left - 0.3, y - width / 2, supply_x + 0.6, y + width / 2, net)
+            line_y[net] = y
+
+    # join gates and taps to their lines, and each source and drain to its PMOS partner
+    for well, found in terminals.items():
+        for x, y, net in found:
+            if net in line_y:
+                draw.box("Metal2", x - STUB / 2, min(y, line_y[net]) - 0.2, x + STUB / 2, max(y, line_y[net]) + 0.2, net)
+                draw.spine_via(2, x, line_y[net], net, STUB)
+            elif well == "n":
+                upper = [ty for tx, ty, other in terminals["p"] if other == net and abs(tx - x) < 1e-6]
+                if not upper:
+                    sys.exit(f"{name}: {net} at x = {x:.2f} has no partner in the PMOS row")
+                draw.box("Metal2", x - STUB / 2, y - 0.145, x + STUB / 2, upper[0] + 0.145, net)
+    wire = {net: x for x, _, net in terminals["n"] if net not in line_y}
+
+    # bring VG from a TopMetal1 tab off C_int's right edge down onto the reset gate's wire
+    tab_y = ROW_N + 2.4
+    x = wire["VG"]
+    stack(draw, x, tab_y, "VG")
+    draw.square("TopVia1", x, tab_y, 0.42)
+    draw.box("TopMetal1", edge - 0.6, tab_y - 0.82, x + 0.65, tab_y + 0.82, "VG")
+
+    # reach RAMP with a Metal5 finger off C_int's bottom plate, above the VG pad
+    x = wire["RAMP"]
+    stack(draw, x, tab_y + 1.3, "RAMP")
+    draw.box("Metal5", edge, tab_y + 0.8, x + 0.5, tab_y + 1.8, "RAMP")
+
+    # bring VREF down from C_hold in a TopMetal1 tab over the PMOS row
+    x = wire["VREF"]
+    stack(draw, x, tab_y, "VREF")
+    draw.square("TopVia1", x, tab_y, 0.42)
+    draw.box("TopMetal1", x - 0.82, tab_y - 0.82, x + 0.82, hold_y + 2.0, "VREF")
+
+    # take VTOP out along the channel
+    x = wire["VTOP"]
+    draw.spine_via(2, x, tab_y, "VTOP", STUB)
+    draw.box("Metal3", x - 0.2, tab_y - 0.15, supply_x + 0.6, tab_y + 0.15, "VTOP")
+    line_y["VTOP"] = tab_y
+
+    # tie C_hold's bottom plate to the VSSA line in Metal4
+    tie_y = hold_y - 1.2
+    draw.box("Metal5", supply_x - 0.3, tie_y - 0.2, supply_x + 0.3, hold_y, "VSSA")
+    draw.via(4, supply_x, tie_y, "VSSA")
+    draw.box("Metal4", supply_x - 0.15, line_y["VSSA"] - 0.2, supply_x + 0.15, tie_y + 0.2, "VSSA")
+    draw.spine_via(3, supply_x, line_y["VSSA"], "VSSA", 0.3)
+
+    # cover the rows with the well and thick oxide
+    draw.box("NWell", left - 0.7, ROW_P - 0.7, right + 0.7, p_top + 0.7)
+    draw.box("ThickGateOx", left - 0.9, ROW_N - 0.9, right + 0.9, p_top + 0.9)
+
+    # label the lines at their right ends, the plates' nets on their stacks
+    for port in ports:
+        if port in line_y:
+            draw.label("Metal3", supply_x + 0.4, line_y[port], port)
+        elif port == "RAMP":
+            draw.label("Metal5", edge + 1.2, tab_y + 1.3, port)
+        elif port in wire:
+            draw.label("Metal3", wire[port], tab_y, port)
+        else:
+            sys.exit(f"{name}: port {port} is not drawn")
+
+    # check the spacing and write
+    faults = draw.check(lambda line: print(f"{name}:{line}"))
+    write(top, OUT / f"{name}.gds", name)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{name}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2, {faults} spacing faults")
+    places = {"C_int": (0, 0, edge, side), "C_hold": (hold_x, hold_y, hold_x + c_hold[2], hold_y + c_hold[3]),
+             "switches": (left - 1.0, line_y["VSSA"] - 0.8, supply_x + 1.0, line_y["TRACKB"] + 0.8),
+             "reset gate": (edge + RESET_X, ROW_N), "track gate": (edge + TRACK_X, ROW_N)}
+    return faults, places
+
+
+def integrator_picture(places, name="ramp_integrator", height=260, zoom=28):
+    """The whole cell beside a close view of its switches, with scale bars and the ports named."""
+    from PIL import Image, ImageDraw, PngImagePlugin
+
+    gds = OUT / f"{name}.gds"
+    cell = gdstk.read_gds(str(gds)).top_level()[0]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    scale = height / (y1 - y0 + 4.0)
+    whole = (x0 - 2.0, y0 - 2.0, x1 + 2.0, y1 + 2.0)
+    s0, t0, s1, t1 = places["switches"]
+    folder = OUT / f"{name}_views"
+    folder.mkdir(exist_ok=True)
+    shots = pcells.views(gds, [whole + (round((x1 - x0 + 4.0) * scale), height),
+                               (s0, t0, s1, t1, round((s1 - s0) * zoom), round((t1 - t0) * zoom))], folder)
+    overview, close = (Image.open(shot).convert("RGB") for shot in shots)
+
+    # lay out the title and the whole cell, then the close view with the port names beside it
+    margin, names = 34, 70
+    sheet = Image.new("RGB", (overview.width + close.width + names + 50, max(height, close.height) + 2 * margin + 20),
+                      "white")
+    pen = ImageDraw.Draw(sheet)
+    sheet.paste(overview, (10, margin))
+    pen.text((10, 10), f"{name} {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2", fill=(0, 0, 0))
+
+    def whole_xy(x, y):
+        return 10 + (x - whole[0]) * scale, margin + (whole[3] - y) * scale
+
+    # name the capacitors and box the switches
+    for part, text in (("C_int", "C_int 10 pF, two MIMs: top VG, bottom RAMP"), ("C_hold", "C_hold 2 pF: VREF, VSSA")):
+        a, b, c, d = places[part]
+        x, y = whole_xy((a + c) / 2, (b + d) / 2)
+        width = pen.textlength(text)
+        pen.rectangle([x - width / 2 - 3, y - 8, x + width / 2 + 3, y + 8], fill="white", outline=(0, 0, 0))
+        pen.text((x - width / 2, y - 6), text, fill=(0, 0, 0))
+    (a, b), (c, d) = whole_xy(s0, t1), whole_xy(s1, t0)
+    pen.rectangle([a, b, c, d], outline=(200, 0, 0), width=2)
+    pen.text((a - 20, d + 4), "switches", fill=(200, 0, 0))
+    base = margin + height + 12
+    pen.line([(10, base), (10 + 20 * scale, base)], fill=(0, 0, 0), width=3)
+    pen.text((10, base + 4), "20 um", fill=(0, 0, 0))
+
+    # name the gates and the ports in the close view
+    left = overview.width + 30
+    sheet.paste(close, (left, margin))
+    pen.text((left, 10), "switches: NMOS row below, PMOS row in its well above", fill=(0, 0, 0))
+
+    def close_xy(x, y):
+        return left + (x - s0) * zoom, margin + (t1 - y) * zoom
+    for part in ("reset gate", "track gate"):
+        x, y = close_xy(*places[part])
+        pen.text((x - 4, y + 6), part, fill=(0, 0, 0))
+    last = 0
+    for label in sorted(cell.labels, key=lambda label: -label.origin[1]):
+        x, y = label.origin
+        if not (s0 <= x <= s1 and t0 <= y <= t1):
+            continue
+        px, py = close_xy(x, y)
+        row = max(py - 6, last + 12)
+        last = row
+        pen.ellipse([px - 3, py - 3, px + 3, py + 3], outline=(0, 0, 0))
+        pen.line([(px + 3, py), (left + close.width + 4, row + 6)], fill=(120, 120, 120))
+        pen.text((left + close.width + 8, row), label.text, fill=(0, 0, 0))
+    base = margin + close.height + 12
+    pen.line([(left, base), (left + 2 * zoom, base)], fill=(0, 0, 0), width=3)
+    pen.text((left, base + 4), "2 um", fill=(0, 0, 0))
+
+    # stamp and write a palette image, which keeps the file small
+    png = ROOT / "doc" / "img" / f"{name}.png"
+    generator = "layout/ramp_core.py --png"
+    pen.text((4, sheet.height - 12), f"generated by {generator} (make images) from {gds.name}", fill=(90, 90, 90))
+    text = PngImagePlugin.PngInfo()
+    text.add_text("Software", generator)
+    sheet.quantize(colors=64).save(png, pnginfo=text, optimize=True)
+    print(f"{name}: wrote doc/img/{name}.png")
+
+
 def snapshot(name):
     png = ROOT / "doc" / "img" / f"{name}.png"
     pcells.image(OUT / f"{name}.gds", png, 900, "layout/ramp_core.py --png")
@@ -369,6 +608,12 @@ def main():
         if "--png" in sys.argv:
             snapshot(name)
 
+    print("ramp_integrator: drawing devices and capacitors")
+    faults, places = integrator()
+    if "--png" in sys.argv:
+        integrator_picture(places)
+    return 1 if faults else 0
+
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

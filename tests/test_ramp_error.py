@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from maarc.measure.common import MeasureError, run
-from maarc.measure.ramp_error import (FIRST_CLOCK, LSB_V, PERIOD_S, edge_errors, fit_delay, ideal_levels, main,
-                                      read_ramp)
+from maarc.measure.ramp_error import (FIRST_CLOCK, LSB_V, PERIOD_S, edge_errors, fall, fit_delay, ideal_levels,
+                                      main, read_ramp)
 
 
 def synthetic(path, delay=13e-9, start=1.8, bumps=(), scale=1.0, step=1e-9):
@@ -20,9 +20,9 @@ def synthetic(path, delay=13e-9, start=1.8, bumps=(), scale=1.0, step=1e-9):
     return path
 
 
-def figures(path, capsys):
+def figures(path, capsys, delay_ns=13.0):
     print(f"# measuring {path.name}")
-    assert main([str(path)]) == 0
+    assert main([str(path), "--delay-ns", str(delay_ns)]) == 0
     found = {}
     for line in capsys.readouterr().out.splitlines():
         if " = " in line and not line.startswith("#"):
@@ -33,8 +33,22 @@ def figures(path, capsys):
 
 def test_ideal_ramp_has_no_error(tmp_path, capsys):
     found = figures(synthetic(tmp_path / "ramp.txt"), capsys)
-    assert found["ramp_latency_ns"] == pytest.approx(13.0, abs=0.01)
+    assert found["best_delay_ns"] == pytest.approx(13.0, abs=0.01)
+    assert found["sample_delay_ns"] == 13.0
     assert found["error_mv"] < 0.001
+
+
+def test_fixed_delay_is_judged_not_the_best(tmp_path, capsys):
+    # sampled 5 ns late on a 14 LSB slope, less the 1 LSB slope that the start level takes
+    found = figures(synthetic(tmp_path / "ramp.txt"), capsys, delay_ns=18.0)
+    assert found["best_delay_ns"] == pytest.approx(13.0, abs=0.01)
+    assert found["error_mv"] == pytest.approx(5 / 40 * (14 - 1) * LSB_V * 1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("scale", [0.97, 1.0, 1.02])
+def test_fall_to_code_4083(tmp_path, scale):
+    times, volts = read_ramp(synthetic(tmp_path / "ramp.txt", scale=scale))
+    assert fall(times, volts, 13e-9) == pytest.approx(4083 * scale, rel=1e-6)
 
 
 @pytest.mark.parametrize("delay_ns", [4.0, 13.0, 41.0, 70.0])
@@ -53,7 +67,7 @@ def test_wrong_delay_shows_as_error(tmp_path):
 def test_bump_known_answer(tmp_path, capsys):
     found = figures(synthetic(tmp_path / "ramp.txt", bumps=[(400, 0.8)]), capsys)
     assert found["error_mv"] == pytest.approx(0.8, abs=0.01)
-    assert found["ramp_latency_ns"] == pytest.approx(13.0, abs=0.1)
+    assert found["best_delay_ns"] == pytest.approx(13.0, abs=0.1)
 
 
 def test_worst_in_both_orders(tmp_path, capsys):
@@ -82,7 +96,7 @@ def test_wrong_gain_or_sign_fails(tmp_path, scale):
     # no delay within a clock fits such a ramp, so the measurement stops
     path = synthetic(tmp_path / "ramp.txt", scale=scale)
     with pytest.raises(SystemExit) as stop:
-        run(lambda: main([str(path)]))
+        run(lambda: main([str(path), "--delay-ns", "13"]))
     assert stop.value.code == 1
 
 

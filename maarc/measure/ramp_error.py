@@ -15,6 +15,11 @@ FIRST_CLOCK = 157
 TAIL_STEPS = 7
 DELAY_CLOCKS = 2
 
+# The ramp is sampled this long after each clock edge at every corner and sample. It is a constant of the
+# design, the delay that fitted the ramp bench's run at tt best with its trim read at 54 ns. The trim read
+# at a delay takes up part of it, so with the trim read at 51 ns the best fit at tt is about 48.6 ns.
+SAMPLE_DELAY_S = 51e-9
+
 
 def ideal_levels(mode="-6db", tail=TAIL_STEPS):
     """Ideal level in LSB at each clock edge from the first conversion clock, level 0 first, tail included."""
@@ -85,12 +90,27 @@ def fit_delay(times, volts, levels, period=PERIOD_S, first_clock=FIRST_CLOCK, ls
     return (low + high) / 2
 
 
+def fall(times, volts, delay=SAMPLE_DELAY_S, period=PERIOD_S, first_clock=FIRST_CLOCK):
+    """Fall in LSB from the first step to code 4083, the last level of the pattern, sampled one delay after each edge."""
+    steps = len(pattern.widths("-6db"))
+    start, end = (first_clock + np.array([0, steps])) * period + delay
+    if start < times[0] or end > times[-1]:
+        raise MeasureError(f"ramp covers {times[0] * 1e6:.3f} to {times[-1] * 1e6:.3f} us, "
+                           f"the fall needs {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    drop = float(np.interp(start, times, volts) - np.interp(end, times, volts)) / LSB_V
+    if not drop > 0:
+        raise MeasureError(f"the ramp falls by {drop:.3f} LSB to code 4083")
+    return drop
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print the worst error of a -6 dB ramp against its ideal pattern after one fitted delay.")
+    parser = argparse.ArgumentParser(description="Print the worst error of a -6 dB ramp against its ideal pattern, "
+                                                 "sampled one fixed delay after each edge.")
     parser.add_argument("wrdata", nargs="?", help="time and ramp voltage (default: ramp.txt in $SIGNOFF_DIR)")
     parser.add_argument("--tail", type=int, default=TAIL_STEPS, help="steps after the pattern at its last width")
     parser.add_argument("--period", type=float, default=PERIOD_S, help="clock period in s")
     parser.add_argument("--first-clock", type=int, default=FIRST_CLOCK, help="clock of the first step, counted from t = 0")
+    parser.add_argument("--delay-ns", type=float, default=SAMPLE_DELAY_S * 1e9, help="sampling delay after each edge")
     args = parser.parse_args(argv)
 
     path = args.wrdata or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ramp.txt")
@@ -98,17 +118,22 @@ def main(argv=None):
     times, volts = read_ramp(path)
     levels = ideal_levels("-6db", args.tail)
 
-    delay = fit_delay(times, volts, levels, args.period, args.first_clock)
+    # judge at the fixed delay; the best delay is printed beside it
+    delay = args.delay_ns * 1e-9
     errors = edge_errors(times, volts, delay, levels, args.period, args.first_clock)
     worst = int(np.argmax(np.abs(errors)))
     steps = len(pattern.widths("-6db"))
-    fall = (errors[0] - errors[steps]) / LSB_V + levels[steps]
+    best = fit_delay(times, volts, levels, args.period, args.first_clock)
+    best_errors = edge_errors(times, volts, best, levels, args.period, args.first_clock)
 
     start = float(np.interp(args.first_clock * args.period + delay, times, volts))
-    print(f"# {len(errors) - 1} edges compared from a start level of {start:.5f} V")
-    print(f"# fall to code {levels[steps]}: {fall:.3f} LSB")
+    print(f"# {len(errors) - 1} edges compared from a start level of {start:.5f} V, sampled {args.delay_ns:.2f} ns "
+          f"after each edge")
+    print(f"# fall to code {levels[steps]}: {fall(times, volts, delay, args.period, args.first_clock):.3f} LSB")
     print(f"# worst at edge {worst} (level {levels[worst]} LSB): {errors[worst] * 1e3:+.4f} mV")
-    print(f"ramp_latency_ns = {delay * 1e9:.3f}")
+    print(f"# at the best delay the worst error would be {np.max(np.abs(best_errors)) * 1e3:.4f} mV")
+    print(f"sample_delay_ns = {args.delay_ns:.3f}")
+    print(f"best_delay_ns = {best * 1e9:.3f}")
     print(f"error_mv = {abs(errors[worst]) * 1e3:.4f}")
     return 0
 
