@@ -47,6 +47,9 @@ xwvg VG 0 cparasitic c=20f
 * DC-only feedback holds the ramp mid-swing, 0.5 V below VTOP
 vdcfb RAMP RFB {vramp_dc}
 ldcfb RFB VG 1e15
+* The inductor leaves the loop open in the transient start-up that ngspice falls back on when gmin stepping
+* fails, as it did at ff_hot, so the operating point starts from the loop's levels at nominal VDDA.
+.nodeset v(VG)=1.8 v(VREF)=1.8 v(VTOP)=1.8 v(RFB)=1.8 v(RAMP)=1.3 v(OTAO)=1.3
 
 * conversion load (az 0) or full load (az 1): five columns and the other 59
 vazs AZS 0 {az*vdd}

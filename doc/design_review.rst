@@ -194,3 +194,33 @@ The last column names the test or run that covers the case today, or says plainl
        load from ramp_load
      - ``make layout`` (``layout/line_loads.py``, tested in ``tests/test_line_loads.py``); the channel at every corner,
        ramp, ramp_load and the comparator benches of signoff/maarc.toml, all on the extracted strip with those loads
+   * - C_int (10 pF), its reset switch and the VG and RAMP wiring were schematic, and C_int's Metal5 plate sat on the
+       virtual ground
+     - Serious
+     - ramp_integrator is a drawn cell beside the OTA with C_int's top plates on VG and its bottom plate on RAMP, drawn
+       as two squares under the kit's MIM area limit; bias_gen's VBP capacitor has its bottom plate on VDDA
+     - signoff/ramp_core.toml: DRC and LVS of ramp_integrator, whose extracted netlist every bench of both
+       configurations simulates; ``tests/test_integrator_layout.py`` checks the plate order
+   * - The ramp followed VDDA during a conversion (0.55 mV a mV, in all columns at once)
+     - Serious
+     - VREF tracks VTOP until the inputs' release and is held on 2 pF from there; the OTA and the DAC's dump follower
+       take it
+     - supply_step bench (own row supply_step, 0.25 LSB): missed at every corner by the columns' kick through their
+       input capacitors, listed in signoff/pending with the variants in the design notes
+   * - The ramp row used a trim computed from ideal copies and a fitted delay, two adjustments where one is allowed
+     - Serious
+     - The trim is read from an untrimmed ramp run at one point, the fall to code 4083, and applied once; the ramp is
+       sampled 51 ns after each edge at every corner and sample, and the best delay is printed beside it
+     - ramp bench (ramp_error, ramp_error_mismatch), which prints the computed trim and the best delay beside each
+       run; ``tests/test_ramp_error.py``; the channel takes its trim the same way
+   * - The ramp bench released the inputs at clocks 2 and 4, so their kick never landed while the integrator held
+     - Moderate
+     - The ramp bench releases the ramp, the inputs and stage 2 at clocks 80, 112 and 122 through the kit buffers and
+       level shifters, with column_load for all 64 columns and a flat field of 59 at 3,900 LSB
+     - ramp bench at every corner and over 20 samples
+   * - The OTA's cascode comment gave the wrong diode ratio, and no bench showed saturation margins at the corners
+     - Moderate
+     - The ramp bench prints VDS - VDSAT of every OTA device, and a new bench that of the preamp's pair and tail at
+       both ends of the window; the OTA's cascode diodes were thin (10 mV at ss_cold) and are now 3.5u/4.5u
+     - Own rows ota_margin (ramp bench), preamp_pair_margin and preamp_tail_margin (comparator_margins bench), each
+       at least 0.1 V at every corner

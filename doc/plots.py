@@ -49,7 +49,7 @@ def ramp_plot():
     # ramp and ideal pattern at typical
     for corner in CORNERS:
         times, volts = ramp_error.read_ramp(run_folder("ramp", corner) / "ramp.txt")
-        delay = ramp_error.fit_delay(times, volts, levels)
+        delay = ramp_error.SAMPLE_DELAY_S
         errors = ramp_error.edge_errors(times, volts, delay, levels)
         clocks = np.arange(len(errors))
         if corner == "tt":
@@ -69,7 +69,7 @@ def ramp_plot():
     lower.axhline(-1.0, color="C3", lw=0.8, ls="--", label="limit")
     lower.legend(loc="lower left", fontsize=8, ncol=2)
     lower.grid(alpha=0.3)
-    figure.suptitle("Ramp after the one-point trim and the fitted latency", fontsize=10)
+    figure.suptitle(f"Ramp after the one-point trim, sampled {ramp_error.SAMPLE_DELAY_S * 1e9:.0f} ns after each edge", fontsize=10)
     figure.tight_layout()
     save(figure, "ramp_error.png", "signoff sim signoff/maarc.toml ramp at tt, ss_cold and ff_hot")
 

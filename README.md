@@ -24,7 +24,7 @@ sequencer runs on VDDD (1.2 V ±10%) with sg13g2 standard cells, from -20 to 85 
 
 The table below gives every row of the specification at each corner, from `signoff run` on signoff/maarc.toml and, for the
 drawn blocks alone, on signoff/ramp_core.toml and signoff/comparator.toml, as `.ci/run` runs them from a clean clone.
-ramp_dac, ramp_ota and comparator_core are simulated from their extracted layouts (capacitance only, with Magic's parallel
+ramp_dac, ramp_ota, ramp_integrator and comparator_core are simulated from their extracted layouts (capacitance only, with Magic's parallel
 fingers merged by layout/merge_fingers.py), and bias_gen, level_up, column_load and the kit cells from their schematics,
 with junction areas; column_load carries each line's wiring a column from the extracted strip (Layout, below). The model's rows come from the real-number model, whose parameters the model
 bench takes from block simulations of the same netlists at the same corner. The logic rows come from Icarus and from the
@@ -133,14 +133,17 @@ mode (MODE 1) the conversion lasts 4,095 clocks and the row 4,259.
 
 ## Layout
 
-layout/ramp_core.py draws ramp_dac and ramp_ota, and layout/comparator.py draws comparator_core, from the kit's PCells
+layout/ramp_core.py draws ramp_dac, ramp_ota and ramp_integrator, and layout/comparator.py draws comparator_core, from the kit's PCells
 placed and wired with gdstk. `make layout` writes the GDS into build/layout/, and `make images` renews the PNGs below.
 The 16 DAC unit sources sit in a 4 x 4 common-centroid array inside a ring of 44 off dummies, with each binary group's
 centroid at the array centre (B2 on the corners, B3 on the edges, B1 and B0 with the always-dumping unit 15 on the centre
 diagonals). Their cascodes and steering switches lie in two rows beside the array, so each switch source sits straight
 above its cascode drain. OUT has its own Metal3 track between full-width supply tracks, because a bit line that couples
 more onto OUT than its complement leaves charge on the integrator at every code change. The OTA's input pair and mirrors
-are interdigitated.
+are interdigitated. ramp_integrator holds C_int, its reset gate, and the track gate and 2 pF hold capacitor of the ramp
+reference VREF, which follows VTOP until the inputs' release and is held from there through the conversion. The kit
+allows at most 5,625 um2 a MIM capacitor, so C_int is drawn as two 57.7 um squares on one bottom plate; their top
+plates are the virtual ground, and the bottom plate, with its capacitance to the substrate, is RAMP.
 
 The comparator is drawn as a column strip 5.8 um wide and 929.3 um tall (5,390 um2; signoff's area figure, 5,836 um2,
 counts the N-wells that reach 0.24 um into each neighbour), so that one comparator fits each
@@ -168,21 +171,23 @@ in the `make layout` of the commit that the tables above name:
 | Cell | Size (um) | Area (um2) | Wiring (fF) | Configuration |
 |---|---|---|---|---|
 | ramp_dac | 168.1 x 228.6 | 38,426 | 2,668 | signoff/ramp_core.toml |
-| ramp_ota | 61.5 x 41.7 | 2,562 | 239 | signoff/ramp_core.toml |
+| ramp_ota | 65.0 x 41.7 | 2,708 | 252 | signoff/ramp_core.toml |
+| ramp_integrator | 156.7 x 58.9 | 9,230 | 103 (25.4 on VG) | signoff/ramp_core.toml |
 | comparator_core | 5.8 x 929.3 | 5,390 | 387 | signoff/comparator.toml |
 
 Each drawn block has a configuration of kind analog, which runs the kit's KLayout DRC deck, LVS and capacitance
 extraction, and holds one row of the block on its extracted netlist. No locked limits exist for these two configurations,
 so each row repeats the specification's limit: ramp_error for the ramp core and comparator_delay for the comparator. The
 blocks that a bench needs and that are not drawn enter those runs from their schematics through the configuration's
-SPICE includes. signoff/maarc.toml simulates ramp_dac, ramp_ota and comparator_core from their extracted netlists in
-every bench. Magic writes each finger of a device as a device of its own, which made the channel bench with five
+SPICE includes. signoff/maarc.toml simulates ramp_dac, ramp_ota, ramp_integrator and comparator_core from their
+extracted netlists in every bench. Magic writes each finger of a device as a device of its own, which made the channel bench with five
 extracted comparators run past its 20 minutes a corner; layout/merge_fingers.py joins parallel fingers of the same size
 into one multi-finger device and keeps every wiring capacitor, and `make layout` feeds the merged netlists to the
 benches (doc/design_notes.md, Bench times, gives the channel's time with and without the merge).
 
 ![ramp_dac](doc/img/ramp_dac.png)
 ![ramp_ota](doc/img/ramp_ota.png)
+![ramp_integrator](doc/img/ramp_integrator.png)
 ![comparator_core](doc/img/comparator.png)
 
 ## Real-number model

@@ -152,8 +152,8 @@ picture carries the command that made it.
 
 ![Ramp against the ideal -6 dB pattern](img/ramp_error.png)
 
-The extracted ramp against the ideal -6 dB pattern after the one-point trim and the fitted latency, with its error at each
-clock edge at the three corners.
+The extracted ramp against the ideal -6 dB pattern after the one-point trim, sampled 51 ns after each clock edge, with its
+error at each edge at the three corners.
 
 ![Code error against input level](img/model_code_error.png)
 
@@ -172,11 +172,14 @@ release of stage 2, from the comparator noise bench's .noise runs on the extract
 | Cell | Drawn by | Size (um) | Area (um2) |
 |---|---|---|---|
 | ramp_dac | layout/ramp_core.py | 168.1 x 228.6 | 38,426 |
-| ramp_ota | layout/ramp_core.py | 61.5 x 41.7 | 2,562 |
+| ramp_ota | layout/ramp_core.py | 65.0 x 41.7 | 2,708 |
+| ramp_integrator | layout/ramp_core.py | 156.7 x 58.9 | 9,230 |
 | comparator_core | layout/comparator.py | 5.8 x 929.3 (pitch x height) | 5,390 |
 
 The 16 DAC unit sources sit in a 4 x 4 common-centroid array inside a ring of dummies, with their cascodes and switches
-beside it; the OTA's input pair and mirrors are interdigitated. The comparator is a column strip 5.8 um wide, one for
+beside it; the OTA's input pair and mirrors are interdigitated. ramp_integrator holds C_int (two 57.7 um squares, top
+plates on the virtual ground), its reset gate, and the track gate and 2 pF capacitor that hold the ramp reference from
+the inputs' release. The comparator is a column strip 5.8 um wide, one for
 each pair of 2.9 um pixel columns, that abuts its neighbours on both sides; the ramp, VBP, VCM, AZ_IN, AZ_OUT and supply
 lines run across it. Its input pair and mirror load are interdigitated with dummies, its capacitors are stacked along
 the strip with the gates on their top plates, and GP and GM carry 68.4 and 68.2 fF of wiring (`make layout`). Each cell
@@ -187,4 +190,5 @@ VBP 66.4 fF, AZ_IN 2.8 fF, AZ_OUT 11.4 fF and VCM 2.4 fF.
 
 ![ramp_dac](img/ramp_dac.png)
 ![ramp_ota](img/ramp_ota.png)
+![ramp_integrator](img/ramp_integrator.png)
 ![comparator_core](img/comparator.png)

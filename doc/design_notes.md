@@ -181,6 +181,94 @@ wiring and the az_out edge. The benches were rewritten first and the comparator 
 - The single-finger OTA devices (the 20 um tail most of all) stretched the input stubs. They are folded into 2 or 4
   fingers, which took the OTA from 3476 to 2562 um2.
 
+### Whole ramp generator
+
+C_int, its reset switch and a held ramp reference are drawn as one cell, ramp_integrator (layout/ramp_core.py), beside
+the OTA, and every configuration simulates it extracted. The figures below are from `signoff sim` runs of the named bench
+at one corner (`--out build/try/NAME`), with ramp_dac, ramp_ota and ramp_integrator extracted, and from scratch copies of
+their decks where a variant is named.
+
+- The kit allows at most 5,625 um2 a MIM capacitor (MIM.g), and the first drawing of the 81.6 x 81.6 um C_int failed
+  DRC. C_int is drawn as two 57.7 um squares on one Metal5 bottom plate with their top plates joined; LVS adds the areas
+  of parallel MIMs, so the schematic keeps one device. The cell is 156.7 x 58.9 um (9,230 um2). Its top plates are on
+  VG and its bottom plate on RAMP, which the OTA drives: VG carries 25.4 fF of wiring, 10.9 fF of it to RAMP in
+  parallel with C_int, and RAMP 60.2 fF to VSSA. bias_gen's VBP capacitor had its bottom plate on VBP as well and now
+  has it on VDDA.
+- VTOP follows 18/33 of VDDA, so the ramp followed VDDA during a conversion. VREF now tracks VTOP through a transmission
+  gate of 0.6u/0.45u while AZ_IN is high and is held on 2 pF from the inputs' release at clock 112; the OTA's input and
+  the DAC's dump follower take VREF. At the hold VREF steps by -379 uV at tt (-306 and -465 uV at ss_cold and ff_hot),
+  a pedestal that the preamps' outputs store at the stage 2 release ten clocks later. From clock 116 to the end of the
+  conversion VREF moves by -168 uV at tt, and it falls with the ramp, not with time: the RAMP to VREF wiring (0.24 fF)
+  and the OTA's input wires to its folding nodes carry about that much of the 1 V fall, a gain error that the trim takes
+  up (supply_step runs). A 164 us linear row falls by the same 1 V, so it moves VREF by about as much; junction leakage
+  over 164 us was not simulated.
+- The channel with the drawn integrator and the held reference read codes one step high at levels above 2,000 LSB
+  (2464 for 2454.1, 4069 for 4056.4 and 4013 for 3999.28) and missed channel_typical with 1.111 steps (run chan_hold,
+  tt). Its trim came from the DC current of a ramp_dac copy and C_int from the kit's formula for one 81.6 um square,
+  which the drawn halves (135 um more edge) and 10.9 fF of VG to RAMP wiring no longer matched. The channel now reads its
+  trim as the ramp bench does, from the fall to code 4083 of an untrimmed ramp run, and reads every code as before with
+  0.843 steps and a least margin of 0.157 clocks (run chan_m, tt).
+- The ramp bench printed VDS - VDSAT of the OTA's devices for the first time: the mirror devices xn7 and xn8 kept 10 to
+  12 mV at ss_cold, 39 mV at tt and 63 to 66 mV at ff_hot, and the folding sources xp3 and xp4 69 to 98 mV. Narrower or
+  more heavily fed 1u/1u cascode diodes move the mirror's drains about 1.25 times as far at ff_hot as at ss_cold, so
+  none cleared both xn7 at ss_cold and xn9 at ff_hot. Both diodes are now 3.5u/4.5u, in strong inversion with half the
+  overdrive spread over the corners, and every device keeps at least 0.12 V (ramp bench runs ota_ramp_ss, ota_ramp_tt
+  and ota_ramp_ff: least 0.121, 0.127 and 0.127 V). The integrator loop's phase margin stayed 83.6 and 94.2 deg at tt.
+- The model bench's AC run of the integrator found no operating point at ff_hot with the planted ota_bias_width fault,
+  so the fault was not counted as caught. The DC feedback is a 1e15 H inductor, which leaves the loop open in ngspice's
+  transient start-up once gmin and source stepping fail. The run now first finds the operating point with the feedback
+  as 1 Ohm, and the AC run starts from every node of it as a nodeset; the faulted ff_hot run then gives a lag of 205 ns
+  and model_added_noise 1.85 dB, and the nominal one is unchanged at 0.117 dB (runs model_ff and the fault's copy).
+
+- In the first `.ci/run` with these changes (commit 22a82b2) the integrator loop deck found no operating point at ff_hot
+  with the conversion load: like the model bench's AC run, its DC feedback is a 1e15 H inductor, and the transient
+  start-up that ngspice falls back on leaves the loop open. The deck now starts from nodesets at the loop's levels for
+  nominal VDDA, and gives 83.1 to 94.6 deg at the three corners with the same loop gain at ff_hot as a run started
+  from the exact levels (86.674 dB; scratch copy of the CI deck, and `signoff sim ... integrator_loop`, run il3).
+- The same run missed ramp_error_mismatch in one sample of 20: sample 20 read 1.105 mV and sample 8 0.920 mV, the
+  others 0.132 to 0.457 mV. Both samples have DAC units 3.2 % high, so the trim scales IREF by 0.939, and their trimmed
+  ramps fall 4087.2 and 4086.5 LSB where the trim set 4083: the ramp's fall is not proportional to IREF. Over the CI run
+  the fall after the trim lies 0.6 LSB past 4083 at tt (trim 0.968), 1.3 LSB short at ss_cold (1.064) and 3.0 LSB past
+  at ff_hot (0.873), and the measured trim lies 33 to 1,341 ppm above the one computed from the DC currents and C_int,
+  more the further the trim moves IREF. At their best delays samples 20 and 8 read 0.229 mV and less. The cause of the
+  non-proportional fall is not found yet, and signoff/pending lists the row with this as its first attempt.
+
+The ramp row is now judged as the specification writes it. The ramp bench runs the ramp at the design IREF, reads the
+fall from the first step to code 4083 one fixed delay after each edge, scales IREF once so that fall is 4083 LSB, and
+judges the trimmed run at the same delay. The delay is 51 ns, the best fit of a tt run with its trim read at 54 ns; the
+trim read at a delay takes up part of it, so with the trim read at 51 ns the best fit at tt is 48.6 ns. The bench
+releases the ramp, the inputs and stage 2 at the sequencer's clocks 80, 112 and 122 through the kit buffers and level
+shifters, and loads the line with column_load for all 64 columns: five at 50.1 LSB and a flat field of 59 at 3,900 LSB,
+which crosses near the end of the ramp. The DC trim of the bench's earlier form is still computed and printed beside the
+measured one. One measured trim leaves the fall 0.6 LSB past 4083 at tt and 3 LSB past at ff_hot, where the untrimmed
+ramp falls 4,676 LSB, because the DAC reference is not linear in IREF; at ff_hot the lag is also 8 ns shorter than the
+fixed delay, and ramp_error reads 0.79 mV there against 0.23 mV at the best delay.
+
+A new bench steps VDDA by 10 mV with a 10 ns edge where the ideal ramp reaches 0, 1,247 and 3,817 LSB (+10, -10 and
++10 mV, so VDDA returns) and compares the ramp with a run without the steps, with column_load for all 64 columns on the
+line. The project's own limit of 0.25 LSB is missed at every corner (3.21, 3.00 and 3.47 LSB at tt, ss_cold and
+ff_hot): the ramp follows the edge by about 7.5 % and recovers within two clocks, and from three clocks after each step
+the deviation is 0.15, 0.14 and 0.17 LSB. Variants at tt, each a scratch copy of the deck with one block on a supply of
+its own or one change to the netlist:
+
+| Variant | Steps 1, 2, 3 (LSB) | From 3 clocks on (LSB) |
+|---|---|---|
+| Every block on the stepped VDDA | +3.01, -3.25, +3.23 | +0.15, -0.08, +0.04 |
+| Column load on a constant supply | -0.81, +1.17, -1.26 | |
+| Column load and bias_gen constant (the generator alone) | +0.28, -0.36, +0.43 | +0.15, -0.08, +0.05 |
+| OTA constant | 2.99, 3.24, 3.22 | -0.25, +0.26, -0.27 |
+| DAC constant | 2.78, 2.93, 2.84 | +0.30, -0.29, +0.29 |
+| 10 pF from the DAC's gate node and 2 pF from its cascode bias to VDDA | 3.01, 3.25, 3.23 | unchanged |
+| Hold capacitor 10 pF | 2.96, 3.20, 3.17 | -0.26, +0.27, -0.29 |
+| 50 pF from RAMP to VSSA | 0.44, 0.46, 0.45 | 0.30, 0.27, 0.24 |
+| Input pair's wells on TAIL in every column | 0.72, 1.00, 1.56 | |
+| Wells on TAIL, 50 pF on RAMP, 10 pF hold, DAC's VG wire moved from VDDA to VSSA | 0.12, 0.13, 0.20 | 0.12, 0.13, 0.14 |
+
+The kick comes from the columns: the input pair's wells sit on VDDA, so the edge moves TAIL and GM, and 64 input
+capacitors of 2 pF pass it onto the ramp line faster than the loop answers. Decoupling the DAC's bias nodes does
+nothing, since they already follow VDDA through 25 to 38 pF of channel. Only the pair's wells on TAIL, which needs the
+strip redrawn, together with 50 pF on RAMP met the row, at tt and in a scratch run; signoff/pending lists it.
+
 ### Comparator layout
 
 - The stage-2 dummy was 0.16 um wide, under the kit's minimum of 0.30 um for sg13_hv_nmos, so it could not be drawn. The
