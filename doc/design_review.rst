@@ -224,3 +224,8 @@ The last column names the test or run that covers the case today, or says plainl
        both ends of the window; the OTA's cascode diodes were thin (10 mV at ss_cold) and are now 3.5u/4.5u
      - Own rows ota_margin (ramp bench), preamp_pair_margin and preamp_tail_margin (comparator_margins bench), each
        at least 0.1 V at every corner
+   * - The datasheet invited an IREF trim held from 27 C, showed ramp_error_mismatch met, kept the first row after
+       power-up, and fixed RAMP at 1.8 V
+     - Moderate
+     - Datasheet and README say each as it stands
+     - None; documents only
