@@ -101,8 +101,9 @@ at tt, 0.894 at ss_cold and 0.913 at ff_hot, and every column keeps at least 0.0
 a clock towards the early edge of the window. The other columns keep 0.21 to 0.79 clocks.
 
 The worst ramp_error_mismatch sample is 1.105 mV, over the 1 mV limit (sample 20 of 20 at tt; sample 8 0.920 mV, the
-other 18 0.132 to 0.457 mV; the pending list), and the worst comparator_offset sample is -1.49 mV (dv 0.95 V, sample 7
-of 30 at tt), against a sigma of 0.535 mV and a mean of -0.246 mV; at dv 0.05 V the sigma is 0.194 mV.
+other 18 0.132 to 0.457 mV; .ci/run of commit 22a82b2, ramp_dac, ramp_integrator and ramp_ota extracted, as the pending
+list gives it), and the worst comparator_offset sample is -1.49 mV (dv 0.95 V, sample 7 of 30 at tt), against a sigma of
+0.535 mV and a mean of -0.246 mV; at dv 0.05 V the sigma is 0.194 mV.
 
 ramp_power is the average over row 2 of the VDDA and VDDD supplies of ramp_gen, bias_gen and the seven level shifters,
 plus the power delivered into the IBIAS and IREF pins. column_power is the average over row 2 of one column's VDDA and

@@ -43,9 +43,8 @@ columns with their latches and the sequencer, and a load that stands for the oth
 The gain trim scales IREF so that the ramp falls exactly 4,083 LSB from the first step to code 4083. It holds the ramp
 within the specification's 1 mV only at the supply and temperature where it is made, so make it at those of use and
 repeat it when they change: a trim made at 3.3 V and 27 C and then held misses the specification's ramp row at the other
-corners, and the channel's top codes then miss its two-step row at the slow process, 2.97 V and 85 C. The IREF range
-after the trim, 0.85 to 1.04 uA, is its spread over the three corners; the slow process at 2.97 V and 85 C needs more.
-The pixel reset level is the one that every bench uses.
+corners, and the channel's top codes then miss its two-step row at the slow process, 2.97 V and 85 C. The pixel reset
+level is the one that every bench uses.
 
 ## Operating conditions
 
