@@ -45,6 +45,11 @@ CAP_WIDTH = {"cap_c": 2.5, "cap_cr": 2.5}
 TABS = {"GP": 1.64, "GM": 4.16, "G2": 2.4, "G2R": 3.4, "SG": 2.9}
 # joins in Metal4 of the lines of a net drawn in separate wells
 JOINS = {"VDDA": 5.5, "VBP": 0.3, "VSSA": 4.98}
+# Substrate tie columns along NMOS rows that reach more than 20 um from a tap band, the kit's latch-up
+# rule LU.b: each part of N+ Activ outside an n-well lies within 20 um of a substrate tie. Lengths of
+# the ties' Activ, in um; each column lies inside the thick oxide with the kit's 0.27 um to spare.
+TIE_W = 0.5
+TIE_COLUMNS = {"tie_mirror": 39.24, "tie_pulldown": 19.28}
 # lines that every column of the array shares
 SHARED_LINES = ("VDDA", "VSSA", "VDDD", "VSSD", "INM", "VCM", "VBP", "AZ_IN", "AZ_OUT")
 
@@ -349,6 +354,7 @@ def make_cells(steps):
         elif step[0] == "cap":
             requests.append([step[1], "cmim", {"w": f"{CAP_WIDTH.get(step[1], MIM_W):g}u", "l": f"{step[2]:g}u"}])
     requests += [["ptap", "ptap1", {"w": f"{PITCH:g}u", "l": "1u"}], ["ntap", "ntap1", {"w": f"{PITCH:g}u", "l": "1u"}]]
+    requests += [[name, "ptap1", {"w": f"{TIE_W:g}u", "l": f"{length:g}u"}] for name, length in TIE_COLUMNS.items()]
     gds = OUT / "comparator_devices.gds"
     pcells.draw(requests, gds)
     cells = {cell.name: cell for cell in gdstk.read_gds(str(gds), unit=1e-6).cells}
@@ -389,6 +395,7 @@ def main():
     # wire it: OUT leaves at the bottom edge
     strip.points["OUT"].append((SPINES["OUT"], 0.1))
     wells_and_oxide(strip, steps)
+    substrate_ties(strip, steps)
     wire_caps(strip)
     wire_spines(strip)
 
@@ -524,6 +531,33 @@ def wells_and_oxide(strip, steps):
             merged.append([low, high])
     for low, high in merged:
         draw.box("ThickGateOx", 0, low, PITCH, high)
+
+
+def substrate_ties(strip, steps):
+    """Substrate tie columns in VSSA, for the two NMOS rows whose middles lie beyond 20 um of a tap band.
+
+    The preamp's mirror is 34 um long. One column on its left, beside its dummies' gate bars and 2.8 um
+    from the far edge of its fingers, joins the tap bands below and above in Metal1; one on its right
+    would face XB's gate bar. sg_pulldown's 20 um gate gets one column under VSSA's spine, its Metal1
+    joining the VSSA strips of az_inverter_n below and of sg_pulldown's own source above. No net's
+    wiring moves.
+    """
+    draw = strip.draw
+    (index, _, _, y0, y1), = [r for r in strip.regions if any(i["name"] == "mirror" for i in steps[r[0]][-1])]
+    below, above = strip.spans[index - 2], strip.spans[index + 1]
+    assert steps[index - 2][:2] == ("tap", "VSSA") and steps[index + 1][:2] == ("tap", "VSSA"), "mirror's tap bands"
+    start = snap(y0 - 0.7 + 0.27)      # the oxide reaches 0.7 um past the rows; TGO.a asks 0.27 um over Activ
+    assert abs(start + TIE_COLUMNS["tie_mirror"] - (y1 + 0.7 - 0.27)) < 0.01, "tie_mirror's length"
+    x = 0.3
+    strip.cell.add(gdstk.Reference(strip.cells["tie_mirror"], (x, start)))
+    draw.box("Metal1", x + 0.1, below[1] - 0.03, x + TIE_W - 0.1, above[0] + 0.03, "VSSA")
+
+    r0, r1 = strip.rows["sg_pulldown"]
+    x = snap(SPINES["VSSA"] - TIE_W / 2)
+    start = snap(r0 + 0.7)             # Activ 0.4 um clear of the row's end strips
+    assert abs(start + TIE_COLUMNS["tie_pulldown"] - (r1 - 0.7)) < 0.01, "tie_pulldown's length"
+    strip.cell.add(gdstk.Reference(strip.cells["tie_pulldown"], (x, start)))
+    draw.box("Metal1", x + 0.1, r0 - ROW_GAP, x + TIE_W - 0.1, r1 - 0.3, "VSSA")
 
 
 def plate_stack(strip, net, x, y, top=5):

@@ -153,10 +153,12 @@ pair of 2.9 um pixel columns with odd columns on one side of the array and even 
 and the lines that every column shares (the ramp, VBP, VCM, AZ_IN, AZ_OUT and the supplies) run across the strip and
 join the neighbours'. Its devices are turned so that their fingers run across the strip, its capacitors are stacked
 along it, the input pair (twenty fingers in the pattern AABBBBAAAABBBBAAAABB) and its mirror load are interdigitated
-with dummies, and VSSA tap bands separate the thin-oxide output stage from the preamp. The gates are the input
-capacitors' top plates, so the pixel line and the ramp, on the bottom plates, take the coupling to the next column,
-and GP and GM carry 68.4 and 68.2 fF of wiring (`make layout` prints both). signoff/comparator.toml checks the strip
-alone and three strips abutted (comparator_array) with the kit's DRC deck and LVS.
+with dummies, and VSSA tap bands separate the thin-oxide output stage from the preamp. VSSA tie columns run beside the
+two longest NMOS rows (the mirror and sg_pulldown), so that every part of N+ Activ lies within the kit's 20 um of a
+substrate tie (latch-up rule LU.b). The gates are the input capacitors' top plates, so the pixel line and the ramp, on
+the bottom plates, take the coupling to the next column, and GP and GM carry 68.4 and 68.2 fF of wiring (`make layout`
+prints both). signoff/comparator.toml checks the strip alone and three strips abutted (comparator_array) with the kit's
+DRC deck and LVS.
 
 Each line's load a column comes from one strip extracted between two half neighbours (`layout/line_loads.py` in
 `make layout`, which writes the figures into build/layout/line_loads.spice for column_load). From the extracted layout,

@@ -432,6 +432,17 @@ outside signoff, ss_cold at 85 C unless said otherwise).
 - AZ_OUT's spine ran beside G2R only, 1.3 fF against 0.03 fF on G2, and the stage-2 halves kept different pedestals:
   the static offset was -0.09 to -0.14 mV at every corner. Without those two capacitors it read -0.012 mV. An image of
   AZ_OUT's spine now runs beside G2 (2.61 and 2.63 fF), and the offset reads -0.045 to -0.013 mV.
+- Two NMOS rows had parts beyond the kit's 20 um from any substrate tie (latch-up rule LU.b): the middle of
+  sg_pulldown's 20 um gate, from 64.11 to 66.67 um up the strip, and of the preamp's 34 um mirror, from 234.48 to 237.71
+  um, in the core and in each strip of the three-strip array. The kit's DRC deck (section 7.2, Latch-up) flags an N+
+  Activ shape only when no part of it comes within 20 um of a tie, and each of these shapes does at its ends, so
+  signoff's drc passed them; a scratch KLayout script, not part of the project, took N+ Activ outside the N-wells less
+  the ties grown by 20 um and found these two places. A VSSA tie column now runs beside each row: under VSSA's spine
+  beside sg_pulldown, and on the mirror's left from the tap band below it to the one above (a second column on its
+  right, facing XB's gate bar, put 0.7 fF on XB and was dropped). No net's wiring moved. Extracted, X gains 0.12 fF, XB
+  0.21 fF and AZOB 0.33 fF, and comparator_delay at ss_cold and 85 C reads 14.662 ns against 14.639 ns before (`signoff
+  sim signoff/comparator.toml comparator_delay --corner ss_cold --at temp=85`, scratch runs on both layouts). The same
+  script leaves nothing in the core, the array and the three ramp cells.
 
 ### Model and logic
 
