@@ -586,6 +586,13 @@ commit 2046a3d), past the bench's 20-minute budget; the extracted strip (138 wir
 line wiring make the deck heavier, and the run was not profiled further. The drawn blocks' configurations at `-j 1` ran their
 rows beside the channel and took longer than before (the comparator's delay runs 76 to 186 s against 38 to 43 s).
 
+The `.ci/run` of commit d08866e (19:06 to 20:15 UTC) failed: the channel ran past its 30-minute time-out at all three
+corners, and its trim took 217 s there against 166 s with two runs alone on the same machine. Those two runs, the
+channel at tt with the comparator strip before and after its substrate tie columns (`signoff sim signoff/maarc.toml
+channel --corner tt`), took 26 min 15 s and 26 min 19 s, so the strip's change did not slow it; in the run of commit
+abd06ed, under CI load, a corner took 25.5 to 26.4 minutes. The channel's time-out is now 40 minutes; its 20-minute
+budget stays missed (signoff/pending).
+
 Earlier runs, with the compact comparator: the `.ci/run` of commit 2046a3d (00:00 to 00:38 UTC) took 37 minutes
 42 seconds and about 245 CPU-minutes, with the channel at 20.6 to 20.9 minutes a corner; that of commit 5b12f3b took
 42 minutes 38 seconds and that of commit 99ffd8e 40 minutes 55 seconds.
