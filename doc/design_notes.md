@@ -591,7 +591,8 @@ corners, and its trim took 217 s there against 166 s with two runs alone on the 
 channel at tt with the comparator strip before and after its substrate tie columns (`signoff sim signoff/maarc.toml
 channel --corner tt`), took 26 min 15 s and 26 min 19 s, so the strip's change did not slow it; in the run of commit
 abd06ed, under CI load, a corner took 25.5 to 26.4 minutes. The channel's time-out is now 40 minutes; its 20-minute
-budget stays missed (signoff/pending).
+budget stays missed (signoff/pending). The `.ci/run` of commit 3f324f2 (20:46 to 21:39 UTC) then passed in 52 minutes 44
+seconds, with the channel at 30.3 to 30.8 minutes a corner.
 
 Earlier runs, with the compact comparator: the `.ci/run` of commit 2046a3d (00:00 to 00:38 UTC) took 37 minutes
 42 seconds and about 245 CPU-minutes, with the channel at 20.6 to 20.9 minutes a corner; that of commit 5b12f3b took
