@@ -49,6 +49,9 @@ JOINS = {"VDDA": 5.5, "VBP": 0.3, "VSSA": 4.98}
 # rule LU.b: each part of N+ Activ outside an n-well lies within 20 um of a substrate tie. Lengths of
 # the ties' Activ, in um; each column lies inside the thick oxide with the kit's 0.27 um to spare.
 TIE_W = 0.5
+# thick oxide past the first and last rows of a thick-oxide group, and the kit's TGO.a: oxide over Activ
+OXIDE_MARGIN = 0.7
+TGO_A = 0.27
 TIE_COLUMNS = {"tie_mirror": 39.24, "tie_pulldown": 19.28}
 # lines that every column of the array shares
 SHARED_LINES = ("VDDA", "VSSA", "VDDD", "VSSD", "INM", "VCM", "VBP", "AZ_IN", "AZ_OUT")
@@ -520,9 +523,9 @@ def wells_and_oxide(strip, steps):
             draw.box("NWell", 0, low, PITCH, high)
             draw.box("pSD", 0, y0 - 0.4, PITCH, y1 + 0.4)
             if any(item["pcell"] == "pmosHV" for item in steps[index][2]):
-                oxide.append([y0 - 0.7, y1 + 0.7])
+                oxide.append([y0 - OXIDE_MARGIN, y1 + OXIDE_MARGIN])
         elif kind == "hv":
-            oxide.append([y0 - 0.7, y1 + 0.7])
+            oxide.append([y0 - OXIDE_MARGIN, y1 + OXIDE_MARGIN])
     merged = []
     for low, high in sorted(oxide):
         if merged and low < merged[-1][1] + 1.0:
@@ -546,8 +549,8 @@ def substrate_ties(strip, steps):
     (index, _, _, y0, y1), = [r for r in strip.regions if any(i["name"] == "mirror" for i in steps[r[0]][-1])]
     below, above = strip.spans[index - 2], strip.spans[index + 1]
     assert steps[index - 2][:2] == ("tap", "VSSA") and steps[index + 1][:2] == ("tap", "VSSA"), "mirror's tap bands"
-    start = snap(y0 - 0.7 + 0.27)      # the oxide reaches 0.7 um past the rows; TGO.a asks 0.27 um over Activ
-    assert abs(start + TIE_COLUMNS["tie_mirror"] - (y1 + 0.7 - 0.27)) < 0.01, "tie_mirror's length"
+    start = snap(y0 - OXIDE_MARGIN + TGO_A)
+    assert abs(start + TIE_COLUMNS["tie_mirror"] - (y1 + OXIDE_MARGIN - TGO_A)) < 0.01, "tie_mirror's length"
     x = 0.3
     strip.cell.add(gdstk.Reference(strip.cells["tie_mirror"], (x, start)))
     draw.box("Metal1", x + 0.1, below[1] - 0.03, x + TIE_W - 0.1, above[0] + 0.03, "VSSA")
